@@ -42,6 +42,7 @@ def rf_figures(data):
         "settled_ns": window.stop * 1e9,
         "driver_in_dc_v": rf.mean_over(time, column(data, "vdin"), window.start, window.stop),
         "drain_fund_dbm": rf.dbm(drain),
+        "gate_pp_v": rf.peak_to_peak(time, column(data, "vgate"), window),
         "network_loss_db": rf.dbm(drain) - rf.dbm(window.pout_w),
         "vds_max_v": max(
             rf.peak(time, column(data, "vdrain") - column(data, "vmid"), window),

@@ -73,6 +73,13 @@ def delivered_power(time, voltage, current_in, frequency, window):
     return -0.5 * (volts * amps.conjugate()).real
 
 
+def peak_to_peak(time, signal, window):
+    inside = (time >= window.start) & (time <= window.stop)
+    if not inside.any():
+        raise MeasureError("no sample inside the window")
+    return float(signal[inside].max() - signal[inside].min())
+
+
 def peak(time, signal, window):
     inside = (time >= window.start) & (time <= window.stop)
     if not inside.any():

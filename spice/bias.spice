@@ -6,7 +6,7 @@ xmp1 vn vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 xmp2 vp vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ equal to mp1
 xmn1 vn vn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short, to keep the gate load of vn small
 xmn2 vd2 vn vs vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ four times mn1
-xmc2 vp vc vd2 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ equal to mn2
+xmc2 vp vc vd2 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ width of mn2 in 10 um fingers, a model bin whose pclm stays positive
 xrs vs vss vss sky130_fd_pr__res_high_po w=0.69 l=10.86 $ sets 15 uA with mn2 at four times mn1
 
 * cascode bias
@@ -39,17 +39,17 @@ xmb2 ib2 vnb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 
 * replica feed
 * the replica runs at 210 uA so that vg settles on its decap in a few tens of ns without the boost, which ends long before a slow supply ramp does
-xmn3 vd3 vn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=58.5 l=0.5 nf=9 ad=9.425 as=9.425 pd=67.9 ps=67.9 $ 11.7 times mn1, 13.6 mA in the power device at tt
+xmn3 vd3 vn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=58.5 l=0.5 nf=9 ad=9.425 as=9.425 pd=67.9 ps=67.9 $ 11.7 times mn1, sets the 210 uA of the replica
 xmc3 vpb vc vd3 vss sky130_fd_pr__nfet_g5v0d10v5 w=58.5 l=0.5 nf=9 ad=9.425 as=9.425 pd=67.9 ps=67.9 $ equal to mn3
-xmp3 vpb vpb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 0.45 V overdrive, so mc3 keeps its headroom from 2.6 V at ss_cold
-xmp4 vg vpb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ equal to mp3, 210 uA at tt
-xmr vg vg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ four fingers of the power device
+xmp3 vpb vpb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=28 l=0.7 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ 0.45 V overdrive, so mc3 keeps its headroom from 2.6 V at ss_cold; l = 0.7 keeps it out of the l = 0.5 bins, whose pclm is negative
+xmp4 vg vpb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=28 l=0.7 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ equal to mp3, 210 uA at tt
+xmr vg vg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 $ two fingers of the power device, so vg sits about 0.1 V above the class-ab point and the stage reaches its knee at ss_hot
 
 * boost cell
 * mp5 and mb are 15 copies of mp4 and mr, so the cell pulls vg to the replica's own value and cannot overshoot it
 * mb takes its gate through mng, because vbst falling under a gate still tied to vg would pull charge out of the decap
 xmp5 vbst gb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=300 l=0.5 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98 $ 15 times mp4, 3 mA
-xmb vbst gmb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=450 l=0.5 nf=60 ad=65.25 as=67.42 pd=467.4 ps=483 $ 15 times mr
+xmb vbst gmb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=225 l=0.5 nf=30 ad=32.625 as=34.8 pd=233.7 ps=249.3 $ 15 times mr
 xmnl vg link vbst vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ keeps mp5 saturated at 3 mA and 3.0 V
 xmng gmb link vg vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.3 ns into the gate of mb
 xmnh gmb holdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only clears gmb

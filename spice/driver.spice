@@ -5,8 +5,9 @@
 xmh vtop enb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=120 as=126 pd=424 ps=445
 
 * inverter; pmos about 2.5 times the nmos for a mid-rail trip point
-xmp dout din vtop vdd sky130_fd_pr__pfet_g5v0d10v5 w=150 l=0.5 nf=20 ad=45 as=49.5 pd=162 ps=178
-xmn dout din vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=8 ad=18 as=22.5 pd=66 ps=82
+* sized so the gate tank swings the power devices to their knee at ss_hot; half this width left the stage drive-limited there
+xmp dout din vtop vdd sky130_fd_pr__pfet_g5v0d10v5 w=300 l=0.5 nf=40 ad=90 as=94.5 pd=324 ps=340
+xmn dout din vss vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=16 ad=36 as=40.5 pd=132 ps=148
 
 * feedback resistor, 5 kohm, sets the input at the trip point
 xrf din dout vss sky130_fd_pr__res_high_po w=0.69 l=9.5

@@ -57,6 +57,17 @@ class FourierTest(unittest.TestCase):
         self.assertAlmostEqual(rf.harmonic_dbc(time, vout, F0, window, 2), -20.0, delta=0.1)
         self.assertAlmostEqual(rf.harmonic_dbc(time, vout, F0, window, 3), -40.0, delta=0.3)
 
+    def test_gate_swing_is_peak_to_peak(self):
+        time = grid(80e-9)
+        vgate = 0.9 + 1.2 * np.sin(2 * math.pi * F0 * time) + 0.3 * np.sin(4 * math.pi * F0 * time)
+        window = rf.settled_window(time, vgate - 0.9, F0)
+        swing = rf.peak_to_peak(time, vgate, window)
+        # the 2nd harmonic makes the wave lopsided, so an amplitude doubled or a peak taken once would miss
+        expected = vgate[(time >= window.start) & (time <= window.stop)]
+        self.assertAlmostEqual(swing, expected.max() - expected.min(), places=9)
+        self.assertGreater(swing, 2.4)
+        self.assertLess(swing, 2.9)
+
     def test_window_waits_for_settling(self):
         time = grid(150e-9)
         envelope = 1.0 - np.exp(-time / 15e-9)
