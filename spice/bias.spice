@@ -48,7 +48,7 @@ xmr vg vg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=2.175 as=4.35 
 * boost cell
 * mp5 and mb are 15 copies of mp4 and mr, so the cell pulls vg to the replica's own value and cannot overshoot it
 * mb takes its gate through mng, because vbst falling under a gate still tied to vg would pull charge out of the decap
-xmp5 vbst gb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=300 l=0.5 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98 $ 15 times mp4, 3 mA
+xmp5 vbst gb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=420 l=0.7 nf=60 ad=60.9 as=62.93 pd=437.4 ps=451.98 $ 15 times mp4, 3 mA
 xmb vbst gmb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=225 l=0.5 nf=30 ad=32.625 as=34.8 pd=233.7 ps=249.3 $ 15 times mr
 xmnl vg link vbst vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ keeps mp5 saturated at 3 mA and 3.0 V
 xmng gmb link vg vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.3 ns into the gate of mb
