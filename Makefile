@@ -7,6 +7,7 @@ CONFIG := signoff/pa.toml
 all: rtl
 
 include rtl/rtl.mk
+include benches/crossings.mk
 
 test: rtl rtl-test
 	$(PYTHON) -m unittest discover -s tests -v

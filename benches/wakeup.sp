@@ -5,67 +5,7 @@ wakeup bench: whole macro from sleep with the sequencer rtl acting, 50 ohm load
 
 .param f0=2.44g
 .param code1=26 code2=26
-.param t_en=10n
-* the host restarts clk 20 ns after clk_req, the latest the macro allows
-.param t_clk={t_en+21n}
-.csparam f_rf={f0}
-.csparam vccd_v={vccd}
-.csparam t_clk_s={t_clk}
 
-* supplies through their leads
-vsup vsup 0 {vdd}
-lsup vsup vdd1 1n
-rsup vdd1 vdd 0.1
-vlog vlog 0 {vccd}
-llog vlog vccd1 1n
-rlog vccd1 vccd 0.1
-
-* 50 ohm source of 5 dBm available power
-vrf src 0 dc 0 sin(0 1.125 {f0})
-rsrc src rfin 50
-
-* host logic through 1 kohm with 100 ps edges
-vrst rsts 0 pwl(0 0 2n 0 2.1n {vccd})
-rrst rsts rst_n 1k
-ven ens 0 pwl(0 0 {t_en} 0 {t_en+100p} {vccd})
-ren ens en 1k
-vclk clks 0 pulse(0 {vccd} {t_clk} 100p 100p 4.9n 10n)
-rclk clks clk 1k
-xtune1 tune1_0 tune1_1 tune1_2 tune1_3 tune1_4 0 tune_code code={code1} level={vccd}
-xtune2 tune2_0 tune2_1 tune2_2 tune2_3 tune2_4 0 tune_code code={code2} level={vccd}
-
-* sequencer
-xseq clk rst_n en tune1_0 tune1_1 tune1_2 tune1_3 tune1_4 tune2_0 tune2_1 tune2_2 tune2_3 tune2_4
-+ clk_req ready busy bias_en dac_en drv_en
-+ code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4 vccd 0 wake_seq_rtl
-
-* macro
-xtop rfin rfout vdd 0 vccd bias_en dac_en drv_en
-+ code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4 pa_top
+.include wakeup.inc
 rload rfout 0 50
-
-.save v(rfout) v(en) v(clk_req) v(ready)
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 8p 280n 0 8p
-
-* the clock must not start before the host has seen clk_req for 20 ns
-let half = $&vccd_v/2
-let t_req = -1
-meas tran t_req when v(clk_req)=half rise=1
-let early = $&t_clk_s - 20n
-if t_req gt 0 & t_req le early
-  linearize
-  let vout = v(rfout)
-  let en = v(en)
-  let vccd = 0*time + $&vccd_v
-  let freq_hz = 0*time + $&f_rf
-  wrdata wakeup.dat vout en vccd freq_hz
-else
-  echo "Error: clk_req did not rise 20 ns before the clock started"
-end
-.endc
 .end

@@ -1,6 +1,7 @@
 """Figures of the rf and wakeup benches from the waveforms their decks write.
 
-    python3 -m measure rf RUN_DIR       reads RUN_DIR/rf.dat
+    python3 -m measure rf RUN_DIR       reads RUN_DIR/awake.dat
+    python3 -m measure stress RUN_DIR   reads RUN_DIR/awake.dat
     python3 -m measure wakeup RUN_DIR   reads RUN_DIR/wakeup.dat
     python3 -m measure branch RUN_DIR   reads RUN_DIR/branch*_*.dat, writes RUN_DIR/branch.csv
 
@@ -12,7 +13,7 @@ import sys
 
 import numpy as np
 
-from . import branch, rf, wake
+from . import branch, rf, stress, wake
 from .waveform import MeasureError, column, read_wrdata
 
 LOAD_OHM = 50.0
@@ -44,20 +45,28 @@ def rf_figures(data):
         "drain_fund_dbm": rf.dbm(drain),
         "gate_pp_v": rf.peak_to_peak(time, column(data, "vgate"), window),
         "network_loss_db": rf.dbm(drain) - rf.dbm(window.pout_w),
-        "vds_max_v": max(
-            rf.peak(time, column(data, "vdrain") - column(data, "vmid"), window),
-            rf.peak(time, column(data, "vmid"), window)),
-        "vox_max_v": max(
-            rf.peak(time, column(data, "vgate"), window),
-            rf.peak(time, column(data, "vdrain") - column(data, "vsupply"), window),
-            rf.peak(time, column(data, "vg1") - column(data, "vx1"), window),
-            rf.peak(time, column(data, "vsupply") - column(data, "vg1"), window),
-            rf.peak(time, column(data, "vg2") - column(data, "vx2"), window),
-            rf.peak(time, column(data, "vsupply") - column(data, "vg2"), window)),
-        "vjunction_max_v": max(
-            rf.peak(time, column(data, "vg1"), window),
-            rf.peak(time, column(data, "vg2"), window)),
     }
+    figures.update(device_peaks(time, data, window))
+    return figures
+
+
+def device_peaks(time, data, window):
+    names = {"gate": "vgate", "mid": "vmid", "drain": "vdrain", "supply": "vsupply",
+             "x1": "vx1", "g1": "vg1", "x2": "vx2", "g2": "vg2"}
+    return stress.device_peaks(time, {node: column(data, name) for node, name in names.items()}, window)
+
+
+def stress_figures(data):
+    time = column(data, "time")
+    frequency = single(data, "freq_hz")
+    vout = column(data, "vout")
+    window = rf.settled_window(time, vout, frequency, LOAD_OHM)
+    # the sense source carries the current out of rfout into the load
+    pload = rf.delivered_power(time, vout, -column(data, "iload"), frequency, window)
+    if pload <= 0:
+        raise MeasureError(f"no power delivered into the load ({pload:.3g} W)")
+    figures = {"pload_dbm": rf.dbm(pload), "settled_ns": window.stop * 1e9}
+    figures.update(device_peaks(time, data, window))
     return figures
 
 
@@ -85,7 +94,8 @@ def branch_figures(folder):
     return figures
 
 
-BENCHES = {"rf": rf_figures, "wakeup": wakeup_figures, "branch": branch_figures}
+BENCHES = {"rf": rf_figures, "stress": stress_figures, "wakeup": wakeup_figures, "branch": branch_figures}
+WAVEFORMS = {"rf": "awake.dat", "stress": "awake.dat", "wakeup": "wakeup.dat"}
 
 
 def main(argv):
@@ -101,7 +111,7 @@ def main(argv):
         if bench == "branch":
             figures = branch_figures(folder)
         else:
-            figures = BENCHES[bench](read_wrdata(os.path.join(folder, f"{bench}.dat")))
+            figures = BENCHES[bench](read_wrdata(os.path.join(folder, WAVEFORMS[bench])))
     except MeasureError as error:
         print(f"measure {bench}: {error}", file=sys.stderr)
         return 1

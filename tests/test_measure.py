@@ -10,7 +10,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure import rf, wake  # noqa: E402
+from measure import rf, stress, wake  # noqa: E402
 from measure.waveform import MeasureError, harmonic, mean_over, read_wrdata  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -208,3 +208,52 @@ class InputTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class DevicePeakTest(unittest.TestCase):
+
+    def nodes(self, time, **changes):
+        phase = 2 * math.pi * F0 * time
+        nodes = {"gate": 1.0 + 1.2 * np.sin(phase), "mid": 1.2 + 0.8 * np.sin(phase + math.pi),
+                 "drain": 3.3 + 2.5 * np.sin(phase + math.pi), "supply": 3.3 + 0 * time,
+                 "x1": 3.3 + 1.0 * np.sin(phase), "g1": 1.5 + 0.5 * np.sin(phase),
+                 "x2": 3.3 + 1.4 * np.sin(phase), "g2": 1.5 + 0.7 * np.sin(phase)}
+        nodes.update(changes)
+        return nodes
+
+    def window(self, time):
+        return rf.settled_window(time, np.sin(2 * math.pi * F0 * time), F0)
+
+    def test_known_peaks(self):
+        time = grid(80e-9)
+        peaks = stress.device_peaks(time, self.nodes(time), self.window(time))
+        # drain and mid swing together, so m2's vds peaks at (3.3 - 1.2) + (2.5 - 0.8)
+        self.assertAlmostEqual(peaks["vds_max_v"], 3.8, delta=0.01)
+        # the outer gate of branch 2 at 4.7 v over its body is no oxide voltage, m2's gate to mid is
+        self.assertAlmostEqual(peaks["vox_max_v"], 2.9, delta=0.01)
+        # m2's gate at vdd over its source at the low point of mid is the largest gate-source voltage
+        self.assertAlmostEqual(peaks["vgs_max_v"], 3.3 - (1.2 - 0.8), delta=0.01)
+        self.assertAlmostEqual(peaks["vnode_min_v"], 0.4, delta=0.01)
+
+    def test_worst_device_found_in_both_orders(self):
+        time = grid(80e-9)
+        phase = 2 * math.pi * F0 * time
+        window = self.window(time)
+        low_g1 = stress.device_peaks(time, self.nodes(time, g1=-0.2 + 0.1 * np.sin(phase)), window)
+        low_g2 = stress.device_peaks(time, self.nodes(time, g2=-0.25 + 0.1 * np.sin(phase)), window)
+        self.assertAlmostEqual(low_g1["vnode_min_v"], -0.3, delta=0.01)
+        self.assertAlmostEqual(low_g2["vnode_min_v"], -0.35, delta=0.01)
+        wide_gate = stress.device_peaks(time, self.nodes(time, gate=1.0 + 4.0 * np.sin(phase)), window)
+        wide_x2 = stress.device_peaks(time, self.nodes(time, x2=3.3 + 4.2 * np.sin(phase)), window)
+        self.assertAlmostEqual(wide_gate["vgs_max_v"], 5.0, delta=0.01)
+        self.assertAlmostEqual(wide_gate["vox_max_v"], 5.0, delta=0.01)
+        self.assertAlmostEqual(wide_x2["vgs_max_v"], 1.8 + 4.2 - 0.7, delta=0.01)
+        # x2 dips 0.9 v under the body, but x2 - g2 stays the larger
+        self.assertAlmostEqual(wide_x2["vox_max_v"], 1.8 + 4.2 - 0.7, delta=0.01)
+
+    def test_missing_node_fails(self):
+        time = grid(80e-9)
+        nodes = self.nodes(time)
+        del nodes["g2"]
+        with self.assertRaises(MeasureError):
+            stress.device_peaks(time, nodes, self.window(time))

@@ -1,0 +1,12 @@
+wakeup bench at the end codes: whole macro from sleep into an antenna of reflection 0.5, codes and angle from the run
+.include ../spice/pa_top.spice
+.include tune_code.inc
+.include antenna.inc
+.include ../build/rtl/seq_rtl.inc
+
+* code1, code2 and load_deg come from the row or the sweep
+.param f0=2.44g
+
+.include wakeup.inc
+xant rfout 0 antenna gamma_deg={load_deg} f={f0}
+.end
