@@ -42,15 +42,4 @@ xv2a g2 x2 g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=324 l=2 nf=32 ad=97 as=103 pd=3
 xv2b g2 vdd g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=324 l=2 nf=32 ad=97 as=103 pd=342 ps=363
 xrx2 x2 vdd vss sky130_fd_pr__res_high_po w=0.69 l=3.13
 xrc2 ctl2 g2 vss sky130_fd_pr__res_high_po w=0.69 l=1.0
-
-* wire loads (estimates)
-cw_mid mid vss 60f
-cw_x1 x1 vss 80f
-cw_g1 g1 vss 20f
-cw_x2 x2 vss 50f
-cw_g2 g2 vss 15f
-cw_gate gate vss 60f
-cw_drain drain vss 100f
-cw_n1 n1 vss 40f
-cw_n2 n2 vss 40f
 .ends pa_core
