@@ -8,20 +8,25 @@ all: rtl
 
 include rtl/rtl.mk
 include benches/crossings.mk
+include layout/layout.mk
+include model/model.mk
 
 test: rtl rtl-test
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff: rtl
-	signoff run $(CONFIG)
+# the drawn core first, then the macro on its extraction; each verdict is kept in its own log
+signoff: rtl layout
+	mkdir -p build/logs
+	signoff run signoff/pa_core.toml 2>&1 | tee build/logs/signoff_pa_core.log
+	signoff run $(CONFIG) 2>&1 | tee build/logs/signoff_pa.log
 
 check: test signoff
 
 # one bench at one corner, for example: make sim BENCH=rf CORNER=ss_hot
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-branch:
+branch: layout
 	signoff sim $(CONFIG) branch --corner $(CORNER)
 
 # datasheet plots from the last whole sign-off run
