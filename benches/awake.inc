@@ -26,7 +26,7 @@ vload rfout load 0
 
 .save v(rfout) v(vdd) v(vsup) v(vlog) i(vsup) i(vlog) i(vload) v(xtop.din) v(xtop.drain) v(xtop.gate)
 + v(xtop.xcore.mid) v(xtop.xcore.x1) v(xtop.xcore.g1) v(xtop.xcore.x2) v(xtop.xcore.g2)
-+ @m.xtop.xcore.xm2a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xtop.xcore.xm2b.msky130_fd_pr__nfet_g5v0d10v5[id]
++ i(l.xtop.xfilter.xld.l1) i(l.xtop.xfilter.xl2.l1) i(l.xtop.xfilter.xl3.l1) @c.xtop.xfilter.xc3.c1[i]
 
 .control
 set num_threads=1
@@ -38,7 +38,8 @@ let vout = v(rfout)
 let iload = i(vload)
 let vdin = v(xtop.din)
 let vdrain = v(xtop.drain)
-let idrain = @m.xtop.xcore.xm2a.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xtop.xcore.xm2b.msky130_fd_pr__nfet_g5v0d10v5[id]
+* the drawn core's devices carry no schematic names, so the drain current is taken as what enters the filter
+let idrain = -(i(l.xtop.xfilter.xld.l1) + i(l.xtop.xfilter.xl2.l1) + i(l.xtop.xfilter.xl3.l1) + @c.xtop.xfilter.xc3.c1[i])
 let vmid = v(xtop.xcore.mid)
 let vgate = v(xtop.gate)
 let vsupply = v(vdd)
