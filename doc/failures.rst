@@ -57,3 +57,8 @@ Boost cell out of step with the replica
 ---------------------------------------
 
 When xmp3 and xmp4 of the bias block were moved to l = 0.7 um, out of the l = 0.5 um model bins whose Pclm is negative, the boost device xmp5 was left at the old length. It was then no longer 15 copies of xmp4, so the boost cell pulled vg to a value other than the replica's, and the replica had to walk vg back on its 30 pF decap. vg took 93 ns to settle at tt and 121 ns at ss_hot against 40 ns, and the bias start-up took 99 ns at ss_cold (run ``signoff sim signoff/pa.toml startup`` at each corner). xmp5 now has the length and finger width of xmp4, and vg settles in 17 to 35 ns at the four corners.
+
+Multi-finger devices against their fingers
+------------------------------------------
+
+The extracted core at first ran 15 times slower than the schematic (94 s against 6 s for the chain at ss_hot), because Magic writes one device a finger and the core has 608. Merging each group of parallel fingers into one instance of w = 750 um and nf = 100, as the schematic has it, ran fast but gave 0.75 dB less output at ss_hot than the finger-by-finger netlist. The kit's model picks its bin from the instance width, and its corner shift of the threshold scales with 7/w, so an instance of 750 um is modelled as one wide finger rather than as 100 fingers of 7.5 um. layout/merge_fingers.py now keeps the finger's own width and multiplies it with m and mult (mult keeps the kit's mismatch scaling), which agrees with the finger-by-finger netlist within 0.07 dB and runs in 6 s. The schematic's multi-finger devices carry the same modelling error, so figures from ``--schematic`` runs differ from the drawn core's by up to about 0.9 dB at ss_hot.
