@@ -8,6 +8,7 @@ all: rtl
 
 include rtl/rtl.mk
 include benches/crossings.mk
+include benches/stress.mk
 include layout/layout.mk
 include model/model.mk
 

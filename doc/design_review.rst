@@ -126,3 +126,41 @@ Sequencer
      - An en pulse of about 35 ns ends while the synchroniser still holds it. With clk_req given as en or busy, the clock then stops with a 1 left in both flip-flops, and the next wake reaches TUNE at 40 ns and RUN at 90 ns, which gives the bias generator only 40 ns before dac_en.
      - clk_req also holds the clock while either synchroniser flip-flop carries a 1.
      - Sequencer testbench, 35 ns en pulse followed by a wake (``make rtl-test``).
+
+Review of the first circuit's changes
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 18
+     - high
+     - Re-centring the tuner put the 50 ohm code near mid-span, where the branch current carries a 3rd harmonic of about -14.5 dBc. Taken as a source into rfout, that gives about -21 to -23 dBc at the output at tt and about 3.6 dB worse at ff_hot, against -25 dBc.
+     - The 50 ohm code must sit where the branch 3rd harmonic at its 50 ohm swing is -35 dBc or better. Coverage is centred with L0 and the branch and MIM sizes, and the tuner estimate refuses a 50 ohm code that breaks the rule.
+     - Branch bench, harmonics of each branch current against control at two amplitudes. The code rule of the tuner estimate (model/tuner.py, tests/test_model.py). Rows h2 and h3 of the rf bench at the 50 ohm code at every corner.
+   * - 19
+     - medium
+     - The kit's model has no channel resistance, so a code that moves the branches toward inversion shows less tuner loss on transistors than silicon would have, and a model that adds the channel term reads below the transistors at 50 ohm.
+     - The tuner estimate adds an estimated channel and gate resistance to every varactor from its geometry and is given with and without it. No output-power margin is taken from a code move.
+     - Tuner estimate per corner with and without the channel term (Tuner branches). The agreement row, which needs the model, stands in signoff/pending.
+   * - 20
+     - high
+     - The tuned-load distance was sized at tt. At ss_hot the stage was drive-limited, its optimum at n1 moved from about 26 - j17 to 32 - j12 ohm, and a transistor load-pull put the tuner at 1.89 dB.
+     - The driver is twice as wide and the vg replica runs at twice the current density, so the drain reaches its knee at ss_hot (drain minimum 0.7 V against 0.8 V) and the drain fundamental rose from 17.7 to 18.4 dBm. The chain is load-pulled at tt, ss_hot and ff_hot on the extracted core, and the tuner is sized on the worst corner.
+     - ``make loadpull`` (tables in model/results), tuner estimate per corner (Tuner branches). Row tuned_load, which needs the model, stands in signoff/pending.
+   * - 21
+     - high
+     - The 0.006 dB output-power margin at ss_hot did not survive extraction: the MIM bottom plates, the gate strap and the drain bus add capacitance that detunes the gate tank and the drain.
+     - The stage was made to saturate first. The core is drawn and extracted before the tuner is sized, Lg was retuned on the extracted core (1.7 to 1.5 nH), and the layout script is written in the sizes so the branches can be redrawn. The counted parasitic loss and the output-power target at ss_hot are given under Output-power margin in the README.
+     - Rows pout_band and pae on the extracted core at every corner. The core's own row core_drain_power of signoff/pa_core.toml, with DRC and LVS.
+   * - 22
+     - high
+     - A load-pull grid of 42 points a corner costs 42 to 63 CPU-min, and with the extracted core the sign-off run would exceed its 30-minute aim on 8 cores.
+     - The full load-pull grid is a make target outside CI whose results are recorded. The chain decks carry no DACs or shifters. The extracted core is simulated with each group of parallel fingers as one instance, which runs 15 times faster than Magic's one device a finger and agrees with it within 0.07 dB.
+     - CI time in the README. The recorded load-pull tables. The fitted drain model that the load-pull checks is part of the model, which stands in signoff/pending.
