@@ -67,7 +67,7 @@ def branch(folder):
 
 
 def waveforms(folder):
-    data = read_wrdata(os.path.join(folder, "rf.dat"))
+    data = read_wrdata(os.path.join(folder, "awake.dat"))
     time = column(data, "time")
     frequency = float(column(data, "freq_hz")[0])
     inside = time >= time[-1] - 2 / frequency
