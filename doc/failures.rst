@@ -62,3 +62,16 @@ Multi-finger devices against their fingers
 ------------------------------------------
 
 The extracted core at first ran 15 times slower than the schematic (94 s against 6 s for the chain at ss_hot), because Magic writes one device a finger and the core has 608. Merging each group of parallel fingers into one instance of w = 750 um and nf = 100, as the schematic has it, ran fast but gave 0.75 dB less output at ss_hot than the finger-by-finger netlist. The kit's model picks its bin from the instance width, and its corner shift of the threshold scales with 7/w, so an instance of 750 um is modelled as one wide finger rather than as 100 fingers of 7.5 um. layout/merge_fingers.py now keeps the finger's own width and multiplies it with m and mult (mult keeps the kit's mismatch scaling), which agrees with the finger-by-finger netlist within 0.07 dB and runs in 6 s. The schematic's multi-finger devices carry the same modelling error, so figures from ``--schematic`` runs differ from the drawn core's by up to about 0.9 dB at ss_hot.
+
+Control settling at the slow corners
+------------------------------------
+
+The wake step from vdd to code 0 first settled at the centre node of branch 1 in 63.6 ns at ss_cold and 54.7 ns at ss_hot, against a budget of 50 ns. With the DAC replaced by an ideal step the buffer alone still took 66 ns at ss_cold, so the buffer was the main cause. Three causes were found.
+
+- The tails of both pmos pairs floated near 1 V in sleep and took 15 to 25 ns to charge from their 10 uA and 20 uA sources, so the pmos detector gave no falling boost for the first half of the step. The tails are now held at vdd in sleep.
+- The falling boost is limited by the pmos detector, whose tail source runs short of headroom at the low codes and at ss_cold carries well under its nominal current. With the pmos detector's reference at 0.65 of its tail its surplus never became positive at ss_cold, and the output slewed at about 0.06 V per ns. That reference is now half the tail, the nmos detector's reference is raised to 0.72 of its tail, and both boost mirrors are 12 to 1.
+- After a boost the gates were restored by a first stage of 6 uA and 10 uA tails, so the output undershot the code by up to 0.25 V and took 30 ns or more to return. The first stage now runs at twice its former current (12 uA nmos tail, 20 uA pmos tail, 30 uA sinks).
+
+Raising both boost mirrors to 27 to 1 with the old references settled in time at ss_cold but left the falling boost conducting near balance at the top codes, and the phase margin at ff_hot fell from 70 to 59 degrees. A charge kick on the falling boost's diode from the enable edge saved 2 to 3 ns but gave a 0.15 V undershoot, so it was left out.
+
+The DAC units are now 0.7 kohm instead of 1 kohm, because in sleep the string floats up to vdd and its own discharge through the switch tree took about 20 ns to come within 2 LSB at code 0. The row now holds at every corner (45.6 ns at ss_cold, run ``signoff sim signoff/pa.toml buffer --corner ss_cold``).

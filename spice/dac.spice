@@ -3,83 +3,85 @@
 * string enable
 * the switch is at the foot, so in sleep the taps and out float up to vdd, the sleep level of the buffer
 * (enb has no use here)
-xnen bottom en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ about 40 ohm, lifts tap 0 by under 2.5 mV
+xnen bottom en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ about 40 ohm, lifts tap 0 by under 4 mV
 
 * resistor string
 * tap k sits at vdd*(0.35 + 0.60*k/31): 18 1/12 units below tap 0, one per step, 2 7/12 above tap 31.
 * the fractions are parallel sets of the unit, because the heads and bodies of res_high_po drift apart
 * over process and temperature and a resistor of another length would not track
-* 1 kohm units, 51 2/3 in all, about 64 uA at 3.3 V
-xrb1 low1 bottom vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrb2 low2 low1 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrb3 low3 low2 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrb4 low4 low3 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrb5 low5 low4 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrb6 low6 low5 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrb7 low7 low6 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrb8 low8 low7 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrb9 low9 low8 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrb10 low10 low9 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrb11 low11 low10 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrb12 low12 low11 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrb13 low13 low12 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrb14 low14 low13 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrb15 low15 low14 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrb16 low16 low15 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrb17 low17 low16 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrb18 low18 low17 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrbf1 tap0 low18 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrbf2 tap0 low18 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrbf3 tap0 low18 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrbf4 tap0 low18 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrbf5 tap0 low18 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrbf6 tap0 low18 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrbf7 tap0 low18 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrbf8 tap0 low18 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrbf9 tap0 low18 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrbf10 tap0 low18 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrbf11 tap0 low18 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrbf12 tap0 low18 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr1 tap1 tap0 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr2 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr3 tap3 tap2 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr4 tap4 tap3 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr5 tap5 tap4 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr6 tap6 tap5 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr7 tap7 tap6 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr8 tap8 tap7 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr9 tap9 tap8 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr10 tap10 tap9 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr11 tap11 tap10 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr12 tap12 tap11 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr13 tap13 tap12 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr14 tap14 tap13 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr15 tap15 tap14 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr16 tap16 tap15 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr17 tap17 tap16 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr18 tap18 tap17 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr19 tap19 tap18 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr20 tap20 tap19 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr21 tap21 tap20 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr22 tap22 tap21 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr23 tap23 tap22 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr24 tap24 tap23 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr25 tap25 tap24 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr26 tap26 tap25 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr27 tap27 tap26 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr28 tap28 tap27 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr29 tap29 tap28 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr30 tap30 tap29 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xr31 tap31 tap30 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrt1 high1 tap31 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrt2 high2 high1 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrtf1 high3 high2 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrtf2 high3 high2 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrtf3 high3 high2 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrtq1 vdd high3 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrtq2 vdd high3 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrtq3 vdd high3 vss sky130_fd_pr__res_high_po w=0.69 l=1
-xrtq4 vdd high3 vss sky130_fd_pr__res_high_po w=0.69 l=1
+* 0.7 kohm units, 51 2/3 in all, about 90 uA at 3.3 V
+* the wide unit keeps the string's own settling short, because in sleep every tap floats up to vdd and the
+* wake step to a low code is limited by how fast the string and the switch tree on it discharge
+xrb1 low1 bottom vss sky130_fd_pr__res_high_po w=1 l=1
+xrb2 low2 low1 vss sky130_fd_pr__res_high_po w=1 l=1
+xrb3 low3 low2 vss sky130_fd_pr__res_high_po w=1 l=1
+xrb4 low4 low3 vss sky130_fd_pr__res_high_po w=1 l=1
+xrb5 low5 low4 vss sky130_fd_pr__res_high_po w=1 l=1
+xrb6 low6 low5 vss sky130_fd_pr__res_high_po w=1 l=1
+xrb7 low7 low6 vss sky130_fd_pr__res_high_po w=1 l=1
+xrb8 low8 low7 vss sky130_fd_pr__res_high_po w=1 l=1
+xrb9 low9 low8 vss sky130_fd_pr__res_high_po w=1 l=1
+xrb10 low10 low9 vss sky130_fd_pr__res_high_po w=1 l=1
+xrb11 low11 low10 vss sky130_fd_pr__res_high_po w=1 l=1
+xrb12 low12 low11 vss sky130_fd_pr__res_high_po w=1 l=1
+xrb13 low13 low12 vss sky130_fd_pr__res_high_po w=1 l=1
+xrb14 low14 low13 vss sky130_fd_pr__res_high_po w=1 l=1
+xrb15 low15 low14 vss sky130_fd_pr__res_high_po w=1 l=1
+xrb16 low16 low15 vss sky130_fd_pr__res_high_po w=1 l=1
+xrb17 low17 low16 vss sky130_fd_pr__res_high_po w=1 l=1
+xrb18 low18 low17 vss sky130_fd_pr__res_high_po w=1 l=1
+xrbf1 tap0 low18 vss sky130_fd_pr__res_high_po w=1 l=1
+xrbf2 tap0 low18 vss sky130_fd_pr__res_high_po w=1 l=1
+xrbf3 tap0 low18 vss sky130_fd_pr__res_high_po w=1 l=1
+xrbf4 tap0 low18 vss sky130_fd_pr__res_high_po w=1 l=1
+xrbf5 tap0 low18 vss sky130_fd_pr__res_high_po w=1 l=1
+xrbf6 tap0 low18 vss sky130_fd_pr__res_high_po w=1 l=1
+xrbf7 tap0 low18 vss sky130_fd_pr__res_high_po w=1 l=1
+xrbf8 tap0 low18 vss sky130_fd_pr__res_high_po w=1 l=1
+xrbf9 tap0 low18 vss sky130_fd_pr__res_high_po w=1 l=1
+xrbf10 tap0 low18 vss sky130_fd_pr__res_high_po w=1 l=1
+xrbf11 tap0 low18 vss sky130_fd_pr__res_high_po w=1 l=1
+xrbf12 tap0 low18 vss sky130_fd_pr__res_high_po w=1 l=1
+xr1 tap1 tap0 vss sky130_fd_pr__res_high_po w=1 l=1
+xr2 tap2 tap1 vss sky130_fd_pr__res_high_po w=1 l=1
+xr3 tap3 tap2 vss sky130_fd_pr__res_high_po w=1 l=1
+xr4 tap4 tap3 vss sky130_fd_pr__res_high_po w=1 l=1
+xr5 tap5 tap4 vss sky130_fd_pr__res_high_po w=1 l=1
+xr6 tap6 tap5 vss sky130_fd_pr__res_high_po w=1 l=1
+xr7 tap7 tap6 vss sky130_fd_pr__res_high_po w=1 l=1
+xr8 tap8 tap7 vss sky130_fd_pr__res_high_po w=1 l=1
+xr9 tap9 tap8 vss sky130_fd_pr__res_high_po w=1 l=1
+xr10 tap10 tap9 vss sky130_fd_pr__res_high_po w=1 l=1
+xr11 tap11 tap10 vss sky130_fd_pr__res_high_po w=1 l=1
+xr12 tap12 tap11 vss sky130_fd_pr__res_high_po w=1 l=1
+xr13 tap13 tap12 vss sky130_fd_pr__res_high_po w=1 l=1
+xr14 tap14 tap13 vss sky130_fd_pr__res_high_po w=1 l=1
+xr15 tap15 tap14 vss sky130_fd_pr__res_high_po w=1 l=1
+xr16 tap16 tap15 vss sky130_fd_pr__res_high_po w=1 l=1
+xr17 tap17 tap16 vss sky130_fd_pr__res_high_po w=1 l=1
+xr18 tap18 tap17 vss sky130_fd_pr__res_high_po w=1 l=1
+xr19 tap19 tap18 vss sky130_fd_pr__res_high_po w=1 l=1
+xr20 tap20 tap19 vss sky130_fd_pr__res_high_po w=1 l=1
+xr21 tap21 tap20 vss sky130_fd_pr__res_high_po w=1 l=1
+xr22 tap22 tap21 vss sky130_fd_pr__res_high_po w=1 l=1
+xr23 tap23 tap22 vss sky130_fd_pr__res_high_po w=1 l=1
+xr24 tap24 tap23 vss sky130_fd_pr__res_high_po w=1 l=1
+xr25 tap25 tap24 vss sky130_fd_pr__res_high_po w=1 l=1
+xr26 tap26 tap25 vss sky130_fd_pr__res_high_po w=1 l=1
+xr27 tap27 tap26 vss sky130_fd_pr__res_high_po w=1 l=1
+xr28 tap28 tap27 vss sky130_fd_pr__res_high_po w=1 l=1
+xr29 tap29 tap28 vss sky130_fd_pr__res_high_po w=1 l=1
+xr30 tap30 tap29 vss sky130_fd_pr__res_high_po w=1 l=1
+xr31 tap31 tap30 vss sky130_fd_pr__res_high_po w=1 l=1
+xrt1 high1 tap31 vss sky130_fd_pr__res_high_po w=1 l=1
+xrt2 high2 high1 vss sky130_fd_pr__res_high_po w=1 l=1
+xrtf1 high3 high2 vss sky130_fd_pr__res_high_po w=1 l=1
+xrtf2 high3 high2 vss sky130_fd_pr__res_high_po w=1 l=1
+xrtf3 high3 high2 vss sky130_fd_pr__res_high_po w=1 l=1
+xrtq1 vdd high3 vss sky130_fd_pr__res_high_po w=1 l=1
+xrtq2 vdd high3 vss sky130_fd_pr__res_high_po w=1 l=1
+xrtq3 vdd high3 vss sky130_fd_pr__res_high_po w=1 l=1
+xrtq4 vdd high3 vss sky130_fd_pr__res_high_po w=1 l=1
 
 * switch tree
 * small transmission gates keep the tap capacitance low, and one device of each gate conducts at every tap and corner
