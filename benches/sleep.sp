@@ -4,7 +4,7 @@ sleep bench: whole macro asleep with the sequencer as kit cells, clk stopped, dr
 .include ../build/rtl/wake_seq_cells.spice
 
 .param f0=2.44g
-.param code1=26 code2=26
+.param code1=1 code2=0
 .param t_sleep=2.1n
 
 * two windows of 49 rf periods each, from 50 ns asleep

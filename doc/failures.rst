@@ -75,3 +75,23 @@ The wake step from vdd to code 0 first settled at the centre node of branch 1 in
 Raising both boost mirrors to 27 to 1 with the old references settled in time at ss_cold but left the falling boost conducting near balance at the top codes, and the phase margin at ff_hot fell from 70 to 59 degrees. A charge kick on the falling boost's diode from the enable edge saved 2 to 3 ns but gave a 0.15 V undershoot, so it was left out.
 
 The DAC units are now 0.7 kohm instead of 1 kohm, because in sleep the string floats up to vdd and its own discharge through the switch tree took about 20 ns to come within 2 LSB at code 0. The row now holds at every corner (45.6 ns at ss_cold, run ``signoff sim signoff/pa.toml buffer --corner ss_cold``).
+
+Branch testbench swing
+----------------------
+
+The branch testbench drove n1 with 1.64 V and n2 with 2.28 V peak, the swing expected at 16.9 dBm. The saturated stage on the extracted core delivers 17.2 to 19.7 dBm into 50 ohm, and the rf testbench shows 2.3 to 3.0 V peak on rfout. At the old swing the 3rd harmonic of the branch current at the depletion end read -44 dBc at tt, against -28.5 dBc at the real swing, so the harmonic rule of the 50 ohm code looked easy to meet near the depletion end. The testbench now drives 0.85 vdd at n1 and 0.90 vdd at n2, and sweeps again at 1.5 times that swing.
+
+Drain current of the extracted core
+-----------------------------------
+
+The rf testbench and the load-pull deck saved the drain current of xm2a and xm2b by their schematic names. The extracted core has no such devices, so every run stopped with "no such device or model name". The drain current is now taken as the current entering the harmonic filter.
+
+Tuner coverage under the harmonic rule
+--------------------------------------
+
+With the branches at their real swing, the 3rd harmonic of the branch current is -35 dBc or better only in deep inversion and in a narrow null near 2.7 to 2.8 V that moves with corner. The gates sit at vdd, so at 0.95 vdd each device is only about 0.17 V from zero gate-source bias while it swings about 1.4 V, and the depletion end reaches only -24 to -30 dBc. The rule therefore leaves codes 0 and 1, where the estimated channel term gives a Q of about 5. The 50 ohm code (1, 0) delivers 16.2 dBm at ss_hot on the extracted core and about 14.4 dBm in the estimate with the channel term. Three attempts (Tuner branches, Attempts) did not bring every corner under 1 dB with a usable 50 ohm figure. There is no fix in this design: it needs a deeper depletion end, such as a lower gate bias of the varactors, and stands in signoff/pending.
+
+Layout fault build
+------------------
+
+The planted drain-via fault first rebuilt the whole layout target, whose extraction step refuses a layout that fails LVS. The build then failed before the LVS check, and signoff counted the fault as not caught. The fault's build now makes only the GDS, and LVS catches it.

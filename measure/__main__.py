@@ -3,7 +3,7 @@
     python3 -m measure rf RUN_DIR       reads RUN_DIR/awake.dat
     python3 -m measure stress RUN_DIR   reads RUN_DIR/awake.dat
     python3 -m measure wakeup RUN_DIR   reads RUN_DIR/wakeup.dat
-    python3 -m measure branch RUN_DIR   reads RUN_DIR/branch*_*.dat, writes RUN_DIR/branch.csv
+    python3 -m measure branch RUN_DIR   reads RUN_DIR/branch*_x*, writes RUN_DIR/branch.csv and branch_large.csv
 
 RUN_DIR defaults to $SIGNOFF_DIR. Each figure is printed as 'name = value'.
 """
@@ -82,15 +82,29 @@ def wakeup_figures(data):
 
 
 def branch_figures(folder):
+    """branch.csv holds the 50 ohm swing, which the tuner estimate reads, and branch_large.csv the large swing."""
+    tables = {number: branch.branch_tables(folder, number) for number in (1, 2)}
+    if any(len(swings) != 2 for swings in tables.values()):
+        raise MeasureError("expected the 50 ohm swing and one large swing for each branch")
     figures = {}
-    with open(os.path.join(folder, "branch.csv"), "w") as table:
-        table.write("branch,ctl_v,c_pf,q,h2_dbc,h3_dbc\n")
-        for number in (1, 2):
-            rows = branch.branch_table(folder, number)
-            for row in rows:
-                table.write(f"{number},{row['ctl_v']:.3f},{row['c_pf']:.4f},{row['q']:.2f},"
-                            f"{row['h2_dbc']:.2f},{row['h3_dbc']:.2f}\n")
-            figures.update(branch.summary(rows, number))
+    for index, (name, suffix) in enumerate((("branch.csv", ""), ("branch_large.csv", "_large"))):
+        with open(os.path.join(folder, name), "w") as table:
+            table.write("branch,ctl_v,c_pf,q,h2_dbc,h3_dbc\n")
+            for number in (1, 2):
+                rows = tables[number][index]
+                for row in rows:
+                    table.write(f"{number},{row['ctl_v']:.3f},{row['c_pf']:.4f},{row['q']:.2f},"
+                                f"{row['h2_dbc']:.2f},{row['h3_dbc']:.2f}\n")
+                figures.update(branch.summary(rows, number, suffix))
+
+    # harmonics against control at both swings, as text beside the figures
+    for number in (1, 2):
+        nominal, large = tables[number]
+        print(f"branch {number}: swing {nominal[0]['swing_v']:.2f} and {large[0]['swing_v']:.2f} V peak")
+        print(f"{'ctl (V)':>8} {'C (pF)':>7} {'Q':>6} {'H2':>7} {'H3':>7} {'C (pF)':>7} {'Q':>6} {'H2':>7} {'H3':>7}")
+        for small, big in zip(nominal, large):
+            print(f"{small['ctl_v']:8.2f} {small['c_pf']:7.3f} {small['q']:6.1f} {small['h2_dbc']:7.1f} {small['h3_dbc']:7.1f} "
+                  f"{big['c_pf']:7.3f} {big['q']:6.1f} {big['h2_dbc']:7.1f} {big['h3_dbc']:7.1f}")
     return figures
 
 

@@ -67,7 +67,7 @@ cload nx nr {c_load}
 rload nr 0 {r_load}
 
 .save v(n1) v(nr) v(vsup) i(vsup) v(drain)
-+ @m.xcore.xm2a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xcore.xm2b.msky130_fd_pr__nfet_g5v0d10v5[id]
++ i(l.xfilter.xld.l1) i(l.xfilter.xl2.l1) i(l.xfilter.xl3.l1) @c.xfilter.xc3.c1[i]
 
 .control
 set num_threads=1
@@ -78,7 +78,8 @@ linearize
 let vn1 = v(n1)
 let vload = v(nr)
 let vdrain = v(drain)
-let idrain = @m.xcore.xm2a.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xcore.xm2b.msky130_fd_pr__nfet_g5v0d10v5[id]
+* the drawn core's devices carry no schematic names, so the drain current is taken as what enters the filter
+let idrain = -(i(l.xfilter.xld.l1) + i(l.xfilter.xl2.l1) + i(l.xfilter.xl3.l1) + @c.xfilter.xc3.c1[i])
 let psup = -v(vsup)*i(vsup)
 let freq_hz = 0*time + $&f_rf
 let r_ohm = 0*time + $&r_load_v

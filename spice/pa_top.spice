@@ -44,7 +44,7 @@ xdrv din dout drv_on drv_off vdd vss driver
 xinter dout gate vg vss interstage
 xcore gate drain n1 rfout ctl1 ctl2 vdd vss pa_core
 xfilter drain n1 vdd vss harmonic_filter
-xl0 n1 rfout coil l=2n
+xl0 n1 rfout coil l=2.5n
 xdecap vdd vss decap
 
 * wire loads (estimates)
