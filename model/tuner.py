@@ -103,13 +103,17 @@ def gamma_load(gamma, reference=REFERENCE_OHM):
 
 # coil and branches
 
-def coil_impedance(inductance, path=COIL):
-    """Series impedance at f0 of the coil subcircuit, whose loss line is read from its file."""
+def read_text(path):
     try:
         with open(path) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
         raise TunerError(f"cannot read {path}: {error.strerror}") from None
+
+
+def coil_impedance(inductance, path=COIL):
+    """Series impedance at f0 of the coil subcircuit, whose loss line is read from its file."""
+    text = read_text(path)
     match = re.search(r"^r1 m b \{2\*(3\.14[0-9]*)\*([0-9.e]+)\*l/([0-9.]+)\}", text, re.MULTILINE)
     if not match:
         raise TunerError(f"{path}: no loss line of the form r1 m b {{2*pi*F*l/Q}}")
@@ -382,11 +386,7 @@ def estimate(tuner, surface, code50, angles=ANGLES_DEG, gamma=GAMMA):
 
 
 def rf_bench_code(path=RF_BENCH):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise TunerError(f"cannot read {path}: {error.strerror}") from None
+    text = read_text(path)
     match = re.search(r"^\.param code1=(\d+) code2=(\d+)", text, re.MULTILINE)
     if not match:
         raise TunerError(f"{path}: no '.param code1=N code2=N' line")
