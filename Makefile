@@ -15,11 +15,14 @@ include model/model.mk
 test: rtl rtl-test
 	$(PYTHON) -m unittest discover -s tests -v
 
-# the drawn core first, then the macro on its extraction; each verdict is kept in its own log
+# the drawn core and the macro on its extraction run side by side; each verdict is the last line of its log
 signoff: rtl layout
 	mkdir -p build/logs
-	signoff run signoff/pa_core.toml 2>&1 | tee build/logs/signoff_pa_core.log
-	signoff run $(CONFIG) 2>&1 | tee build/logs/signoff_pa.log
+	signoff run signoff/pa_core.toml > build/logs/signoff_pa_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) > build/logs/signoff_pa.log 2>&1; macro=$$?; \
+	wait $$core; core=$$?; \
+	cat build/logs/signoff_pa_core.log build/logs/signoff_pa.log; \
+	[ $$core -eq 0 ] && [ $$macro -eq 0 ]
 
 check: test signoff
 

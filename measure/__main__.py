@@ -8,6 +8,7 @@
 RUN_DIR defaults to $SIGNOFF_DIR. Each figure is printed as 'name = value'.
 """
 
+import math
 import os
 import sys
 
@@ -81,6 +82,15 @@ def wakeup_figures(data):
     }
 
 
+def wakeup_codes_figures(data):
+    """Wake time into an antenna other than 50 ohm, where |V|^2/100 ohm is no output power."""
+    time = column(data, "time")
+    frequency = single(data, "freq_hz")
+    threshold = single(data, "vccd") / 2.0
+    t_wake, final = wake.wake_time(time, column(data, "vout"), column(data, "en"), frequency, threshold)
+    return {"vout_peak_v": math.sqrt(final), "t_wake_ns": t_wake * 1e9}
+
+
 def branch_figures(folder):
     """branch.csv holds the 50 ohm swing, which the tuner estimate reads, and branch_large.csv the large swing."""
     tables = {number: branch.branch_tables(folder, number) for number in (1, 2)}
@@ -108,8 +118,8 @@ def branch_figures(folder):
     return figures
 
 
-BENCHES = {"rf": rf_figures, "stress": stress_figures, "wakeup": wakeup_figures, "branch": branch_figures}
-WAVEFORMS = {"rf": "awake.dat", "stress": "awake.dat", "wakeup": "wakeup.dat"}
+BENCHES = {"rf": rf_figures, "stress": stress_figures, "wakeup": wakeup_figures, "wakeup_codes": wakeup_codes_figures, "branch": branch_figures}
+WAVEFORMS = {"rf": "awake.dat", "stress": "awake.dat", "wakeup": "wakeup.dat", "wakeup_codes": "wakeup.dat"}
 
 
 def main(argv):

@@ -43,7 +43,7 @@ Plots at tt, drawn by doc/plots.py (`make plots`) from the same run: output powe
 
 | Block | File | Contents |
 |---|---|---|
-| pa_core | spice/pa_core.spice | cascode pair (2 x 1.5 mm), both tuner branches |
+| pa_core | spice/pa_core.spice, layout/pa_core.py | cascode pair (2 x 1.5 mm), both tuner branches; drawn and extracted |
 | driver | spice/driver.spice | class-AB inverter with feedback resistor and power-down |
 | bias | spice/bias.spice | constant-gm reference with start-up, vg replica with boost, buffer bias |
 | dac | spice/dac.spice | 32-tap resistor string with switch tree |
@@ -53,7 +53,7 @@ Plots at tt, drawn by doc/plots.py (`make plots`) from the same run: output powe
 | pa_top | spice/pa_top.spice | the macro |
 | wake_seq | rtl/wake_seq.sv | wake-up sequencer |
 
-The tuner branches and their measured ratio are described in doc/tuner.rst. Design failures met so far are in doc/failures.rst, and the design review table is in doc/design_review.rst.
+pa_core is drawn by layout/pa_core.py with klayout.db, every size a constant at the top of the script (doc/layout_pa_core.png). The cascode pair is drawn as four rows of finger stacks (source, gate of m1, mid, gate of m2, drain), 100 gates a row, with a p-tap ring and tap strips between the rows, and the outer and inner devices of each varactor pair alternate finger by finger. The core is 387 x 135 um. Magic extracts it with capacitance only, one device a finger, and layout/merge_fingers.py joins each group of parallel fingers into one instance with m and mult, which every bench of signoff/pa.toml then simulates. The tuner, its branch tables, the load-pulls and the coverage estimate are described in doc/tuner.rst, the crossing runs and the model check in doc/corners.rst, design failures in doc/failures.rst, and the design review table in doc/design_review.rst.
 
 ## Ports
 
@@ -75,7 +75,9 @@ The tuner branches and their measured ratio are described in doc/tuner.rst. Desi
 
 The project is judged by `signoff`, a tool the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-Besides signoff, the project needs ngspice 45 with the Icarus d_cosim support (ivlng), Icarus Verilog, Yosys with read_slang, Python 3 and the sky130A kit under $PDK_ROOT.
+There are two configurations. signoff/pa_core.toml (kind analog) holds the drawn core to DRC in KLayout and Magic, to LVS against spice/pa_core.spice and to its own row (core_drain_power, the core driven through real source and load impedances), and plants a layout fault (a via missing under one row of drain straps) that LVS must catch. signoff/pa.toml (kind models) holds every row of the specification and the project's own rows, simulating the extracted core in every bench, and plants a circuit fault in the bias block that the vg settling row must catch.
+
+Besides signoff, the project needs ngspice 45 with the Icarus d_cosim support (ivlng), Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout with its Python module, Python 3 and the sky130A kit under $PDK_ROOT.
 
 ## Running
 
@@ -87,7 +89,16 @@ Run the tests and the whole sign-off, as CI does:
 
     make check
 
-`make check` runs the measurement tests, the sequencer testbench in Icarus and then `signoff run signoff/pa.toml`. `.ci/run` installs what it needs, runs `make check` and prints signoff/pending.
+`make check` runs the measurement and model tests, the sequencer testbench in Icarus, draws and extracts pa_core, and then runs `signoff run` on both configurations side by side, keeping each log in build/logs. `.ci/run` installs what it needs, runs `make check`, prints signoff/pending and fails unless both verdicts are PASS or OPEN.
+
+Longer runs outside CI, each recorded in the document named:
+
+| Target | What it runs | Recorded in |
+|---|---|---|
+| make loadpull | the chain at n1 over 57 impedances at tt, ss_hot and ff_hot | model/results, doc/tuner.rst |
+| make stress | the macro at ff_hot into the eight loads of \|G\| = 0.5, each with its best code and with the 50 ohm code | doc/corners.rst |
+| make crossings | each block's shortest bench at the crossings of process, supply, temperature and passives | doc/corners.rst |
+| make layout doc/layout_pa_core.png | the layout, its extraction and its picture | |
 
 ## Bench CPU time
 
