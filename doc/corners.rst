@@ -45,7 +45,114 @@ The specification's ranges also allow process, supply, temperature and passives 
 Results
 -------
 
-CROSSING_RESULTS
+Every block works at every crossing, and every row that the shortest benches print is met there except the buffer's mismatch rows, which miss at the sign-off corners too (signoff/pending). The figures below are the worst of each bench's rows (runs ``make crossings``, folders build/crossings/BENCH_CROSSING).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (block)
+     - ss_cold_low_rc
+     - ff_low_supply_hot
+     - ff_hot_high_rc
+   * - startup (bias): start-up, vg settled (ns)
+     - 29.4, 29.9
+     - 21.4, 23.4
+     - 25.2, 27.8
+   * - shifter (level_shift): output after vccd collapses (V)
+     - 0.000, off state held
+     - 0.000, off state held
+     - 0.000, off state held
+   * - buffer (dac, dac_buffer): phase margin (deg), span error (mV), control settling (ns)
+     - 69.2, 14.8, 43.2
+     - 71.1, 32.0, 30.6
+     - BUFFER_HIGH_RC
+   * - branch (pa_core branches): centre node low (V), largest branch H2 under mismatch (dBc)
+     - 0.108, -21.5
+     - 0.028, -22.5
+     - 0.140, -25.5
+   * - sequencer (wake_seq cells): sequence errors
+     - 0
+     - 0
+     - 0
+   * - rf at 2.44 GHz (signal path): Pout (dBm), PAE (%), H2 and H3 (dBc), supply (mW)
+     - 19.00, 30.4, -38.0, -40.4, 251
+     - 17.43, 23.4, -37.0, -74.0, 222
+     - RF_HIGH_RC
+
+The shifter also ran at vccd 1.62 V with vdd 3.6 V at tt and at ff_hot (folders shifter_tt_vccd_low and shifter_ff_hot_vccd_low). Its output stays off after vccd collapses and its delay is 3.0 ns at tt.
+
+The buffer's mismatch samples, which these runs also take at each crossing, miss as at the sign-off corners: a span error of 62 mV (sample 3) and a phase margin of 44 deg (sample 1) at ff_low_supply_hot, and a run stopped by a drifting centre node (sample 1) at ss_cold_low_rc.
+
+Device stress
+-------------
+
+``make stress`` drives the macro at ff_hot into an antenna of |G| = 0.5 at each of the eight angles, once with the tuner estimate's best code for that load (without the channel term) and once with the 50 ohm code (1, 0). The cases are listed in benches/stress_cases.csv and each run keeps its folder under build/stress. The oxide voltage is taken from the gate to each end of the channel, and to the body only where the gate falls below it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Angle (deg)
+     - Code
+     - Delivered (dBm)
+     - Vgs and oxide (V)
+     - Vds (V)
+     - Lowest n+ node (V)
+   * - 0
+     - 31, 0
+     - 18.62
+     - 4.82
+     - 3.55
+     - -0.118
+   * - 45
+     - 31, 0
+     - 18.77
+     - 4.74
+     - 2.94
+     - -0.065
+   * - 90
+     - 31, 0
+     - 18.52
+     - 4.22
+     - 3.30
+     - 0.192
+   * - 135
+     - 19, 0
+     - 18.10
+     - 3.49
+     - 3.62
+     - 0.543
+   * - 180
+     - 5, 0
+     - 18.16
+     - 3.79
+     - 3.49
+     - 0.472
+   * - 225
+     - 0, 31
+     - 18.95
+     - 3.85
+     - 3.51
+     - 0.287
+   * - 270
+     - 8, 31
+     - 18.87
+     - 3.22
+     - 3.92
+     - 0.354
+   * - 315
+     - 31, 23
+     - 18.72
+     - 3.17
+     - 3.79
+     - 0.416
+   * - 0 to 315
+     - 1, 0
+     - 17.12 to 18.36
+     - 3.85 to 4.53
+     - 2.93 to 4.18
+     - -0.033 at 0, -0.010 at 315
+
+The largest gate voltage (4.82 V, outer varactor of branch 2 at code 0 into 150 ohm) stays under 5.5 V, the largest drain-source voltage (4.18 V, at 270 degrees with the 50 ohm code) under 10.5 V, and the centre node of branch 2 dips to -0.12 V, short of junction conduction. The worst cases are rows of signoff/pa.toml at ff_hot (stress_vgs, stress_oxide and stress_junction at 0 degrees with the code (31, 0), stress_vds at 270 degrees with (1, 0)).
 
 Model check
 -----------

@@ -39,6 +39,19 @@ The harmonics, power and PAE in the table are taken at 2.44 GHz except where the
 
 Plots at tt, drawn by doc/plots.py (`make plots`) from the same run: output power against time during wake-up (doc/wakeup_tt.png), the drain, cascode source and output waveforms at 2.44 GHz (doc/rf_tt.png), and the effective capacitance and Q of both tuner branches against control voltage (doc/branch_tt.png).
 
+## Output-power margin
+
+The margin at ss_hot was set from the parasitics that the drawn core adds. They were counted on the chain at ss_hot and 2.44 GHz with the first-cut code (26, 26), by removing groups of the extracted capacitors from the merged netlist (chain deck with the extracted core, Lg 1.7 nH). Without any of them the chain delivers 17.56 dBm, and with all of them 17.13 dBm.
+
+| Parasitic | Loss at ss_hot (dB) |
+|---|---|
+| gate strap (418 fF on the gate) | 0.28, and 0.13 once Lg is retuned to 1.5 nH |
+| drain bus (438 fF on the drain) | 0.20 |
+| MIM bottom plates and branch wiring (x1, x2, n1, n2) | 0.07 |
+| all together | 0.43, and 0.28 once Lg is retuned |
+
+The target for the schematic at ss_hot is therefore 16 + 0.43 + 0.5 = 16.93 dBm at the band edges. The power stage was made to saturate at every corner to reach it: the driver is twice as wide and the vg replica runs at twice the current density, which lifted the schematic's worst figure at ss_hot from 16.01 to 16.65 dBm with the first-cut code (run ``signoff sim signoff/pa.toml rf --corner ss_hot`` before the core was drawn), still 0.28 dB short of the target. The schematic's multi-finger devices are modelled in the kit's wide-device bin, however, and the drawn core, simulated finger for finger, delivered 17.05 dBm there with the same code. At the 50 ohm code (1, 0) that the harmonic rule of the tuner leaves, the drawn core delivers 16.21 dBm at ss_hot, 0.21 dB over the specification and short of the 16.5 dBm budget (signoff/pending, tuner_code_rule).
+
 ## Blocks
 
 | Block | File | Contents |
