@@ -142,7 +142,7 @@ Review of the first circuit's changes
    * - 18
      - high
      - Re-centring the tuner put the 50 ohm code near mid-span, where the branch current carries a 3rd harmonic of about -14.5 dBc. Taken as a source into rfout, that gives about -21 to -23 dBc at the output at tt and about 3.6 dB worse at ff_hot, against -25 dBc.
-     - The 50 ohm code must sit where the branch 3rd harmonic at its 50 ohm swing is -35 dBc or better. Coverage is centred with L0 and the branch and MIM sizes, and the tuner estimate refuses a 50 ohm code that breaks the rule.
+     - The 50 ohm code must sit where the branch 3rd harmonic at its 50 ohm swing is -35 dBc or better. Coverage is centred with L0 and the branch and MIM sizes, and the tuner estimate refuses a 50 ohm code that breaks the rule. On the extracted core at its real swing only codes 0 and 1 meet the rule at every corner, so the 50 ohm code is (1, 0), with H3 of -41 dBc or better at the output. Its cost in output power stands in signoff/pending (tuner_code_rule).
      - Branch bench, harmonics of each branch current against control at two amplitudes. The code rule of the tuner estimate (model/tuner.py, tests/test_model.py). Rows h2 and h3 of the rf bench at the 50 ohm code at every corner.
    * - 19
      - medium
@@ -163,4 +163,4 @@ Review of the first circuit's changes
      - high
      - A load-pull grid of 42 points a corner costs 42 to 63 CPU-min, and with the extracted core the sign-off run would exceed its 30-minute aim on 8 cores.
      - The full load-pull grid is a make target outside CI whose results are recorded. The chain decks carry no DACs or shifters. The extracted core is simulated with each group of parallel fingers as one instance, which runs 15 times faster than Magic's one device a finger and agrees with it within 0.07 dB.
-     - CI time in the README. The recorded load-pull tables. The fitted drain model that the load-pull checks is part of the model, which stands in signoff/pending.
+     - CI time in the README. The recorded load-pull tables. The drain model fitted to a few load-pull points belongs to the model, which stands in signoff/pending.
