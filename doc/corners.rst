@@ -65,7 +65,7 @@ Every block works at every crossing, and every row that the shortest benches pri
    * - buffer (dac, dac_buffer): phase margin (deg), span error (mV), control settling (ns)
      - 69.2, 14.8, 43.2
      - 71.1, 32.0, 30.6
-     - BUFFER_HIGH_RC
+     - 75.2, 15.6, 38.5
    * - branch (pa_core branches): centre node low (V), largest branch H2 under mismatch (dBc)
      - 0.108, -21.5
      - 0.028, -22.5
@@ -77,11 +77,11 @@ Every block works at every crossing, and every row that the shortest benches pri
    * - rf at 2.44 GHz (signal path): Pout (dBm), PAE (%), H2 and H3 (dBc), supply (mW)
      - 19.00, 30.4, -38.0, -40.4, 251
      - 17.43, 23.4, -37.0, -74.0, 222
-     - RF_HIGH_RC
+     - 18.67, 23.6, -41.3, -70.3, 298
 
 The shifter also ran at vccd 1.62 V with vdd 3.6 V at tt and at ff_hot (folders shifter_tt_vccd_low and shifter_ff_hot_vccd_low). Its output stays off after vccd collapses and its delay is 3.0 ns at tt.
 
-The buffer's mismatch samples, which these runs also take at each crossing, miss as at the sign-off corners: a span error of 62 mV (sample 3) and a phase margin of 44 deg (sample 1) at ff_low_supply_hot, and a run stopped by a drifting centre node (sample 1) at ss_cold_low_rc.
+The buffer's mismatch samples, which these runs also take at each crossing, miss as at the sign-off corners: a span error of 62 mV (sample 3) and a phase margin of 44 deg (sample 1) at ff_low_supply_hot, a run stopped by a drifting centre node (sample 1) at ss_cold_low_rc, and a phase margin of 38 deg (sample 1) at ff_hot_high_rc.
 
 Device stress
 -------------
@@ -152,7 +152,7 @@ Device stress
      - 2.93 to 4.18
      - -0.033 at 0, -0.010 at 315
 
-The largest gate voltage (4.82 V, outer varactor of branch 2 at code 0 into 150 ohm) stays under 5.5 V, the largest drain-source voltage (4.18 V, at 270 degrees with the 50 ohm code) under 10.5 V, and the centre node of branch 2 dips to -0.12 V, short of junction conduction. The worst cases are rows of signoff/pa.toml at ff_hot (stress_vgs, stress_oxide and stress_junction at 0 degrees with the code (31, 0), stress_vds at 270 degrees with (1, 0)).
+The largest gate voltage (4.82 V, outer varactor of branch 2 at code 0 into 150 ohm) stays under 5.5 V, the largest drain-source voltage (4.18 V, at 270 degrees with the 50 ohm code) under 10.5 V, and the centre node of branch 2 dips to -0.12 V, short of junction conduction. Into 150 ohm at ff_hot rfout swings about 4.7 V peak, more than the 3.4 V of the branch testbench's row centre_node_low, so the stress row stress_junction is the one that holds the junctions off at the detuned loads. The worst cases are rows of signoff/pa.toml at ff_hot (stress_vgs, stress_oxide and stress_junction at 0 degrees with the code (31, 0), stress_vds at 270 degrees with (1, 0)).
 
 Model check
 -----------
