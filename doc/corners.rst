@@ -45,7 +45,7 @@ The specification's ranges also allow process, supply, temperature and passives 
 Results
 -------
 
-Every block works at every crossing, and every row that the shortest benches print is met there except the buffer's mismatch rows, which miss at the sign-off corners too (signoff/pending). The figures below are the worst of each bench's rows (runs ``make crossings``, folders build/crossings/BENCH_CROSSING).
+Every block works at every crossing, and every row that the shortest benches print is met there except the buffer's mismatch rows, which miss at the sign-off corners too (signoff/pending). The figures below are the worst of each bench's rows, from the signoff sim commands that ``make crossings`` runs, issued one by one while the design settled (folders build/crossings/BENCH_CROSSING).
 
 .. list-table::
    :header-rows: 1
