@@ -10,4 +10,6 @@ stress bench: whole macro awake into an antenna of reflection 0.5, codes and ang
 
 .include awake.inc
 xant load 0 antenna gamma_deg={load_deg} f={f_drive}
+* dc path for rfout, which the antenna's series capacitor leaves floating
+rdc load 0 1meg
 .end

@@ -9,4 +9,6 @@ wakeup bench at the end codes: whole macro from sleep into an antenna of reflect
 
 .include wakeup.inc
 xant rfout 0 antenna gamma_deg={load_deg} f={f0}
+* dc path for rfout, which the antenna's series capacitor leaves floating
+rdc rfout 0 1meg
 .end

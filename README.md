@@ -14,30 +14,37 @@ This is a hard macro that delivers 16 dBm at 2.400 to 2.4835 GHz into an antenna
 
 ## Results
 
-Figures from the schematic, at 2.44 GHz, 5 dBm drive and 50 ohm unless the row says otherwise. Each names the run that produced it. Rows still open are listed in signoff/pending, which CI prints.
+Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless the row says otherwise. They come from the run `signoff run signoff/pa.toml` inside `.ci/run` on a clean clone of the revision that added the stress and end-code wake-up rows (8 cores, 35 minutes), in which pa_core is its merged extraction and every other block its schematic. The stress rows come from `make stress` and the tuner estimate from `python3 -m model.tuner` (Tuner branches). Rows still open are listed in signoff/pending, which CI prints.
 
-All figures come from the schematic (pa_core is not drawn yet) in the run `signoff run signoff/pa.toml` at this revision, except where a row names a single bench run.
+| Figure | Specification | Source | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| Output power after wake-up (dBm) | at least 16 | extracted core | 19.11 | 18.13 | 16.46 | 19.38 |
+| Output power, 2.400 to 2.4835 GHz (dBm) | at least 16 | extracted core | 18.92 | 17.73 | 16.21 | 19.24 |
+| PAE (%) | at least 15 | extracted core | 27.9 | 28.0 | 21.9 | 24.7 |
+| 2nd harmonic, worst over the band (dBc) | at most -25 | extracted core | -39.0 | -36.5 | -40.2 | -34.8 |
+| 3rd harmonic, worst over the band (dBc) | at most -25 | extracted core | -59.0 | -42.5 | -64.9 | -61.4 |
+| Supply power, both supplies (mW) | at most 300 at tt | extracted core | 280.4 | 220.3 | 187.7 | 337.0 |
+| Wake-up time (ns) | at most 200 | extracted core | 127.5 | 127.9 | 132.4 | 126.6 |
+| Wake-up time at the end codes (ns) | at most 200 | extracted core | | 129.1 | | |
+| Sleep current, both supplies (uA) | at most 10 at ff_hot | extracted core | 0.04 | 0.07 | 0.26 | 1.82 |
+| Tuned-load distance, \|G\| = 0.5 (dB) | at most 1 | estimate, no channel term | 0.77 | | 1.03 | 1.04 |
+| 50 ohm output with the channel term (dBm) | | estimate | 17.02 | | 14.38 | 17.71 |
+| Gate-oxide and gate-source voltage, eight loads (V) | at most 5.5 | extracted core, make stress | | | | 4.82 |
+| Drain-source voltage, eight loads (V) | at most 10.5 | extracted core, make stress | | | | 4.18 |
+| Lowest n+ node, eight loads (V) | at least -0.3 | extracted core, make stress | | | | -0.12 |
+| Drain fundamental (dBm) | | extracted core | 20.70 | 19.73 | 18.07 | 20.94 |
+| Filter and tuner loss (dB) | | extracted core | 1.59 | 1.62 | 1.61 | 1.57 |
+| Gate swing, peak to peak (V) | | extracted core | 2.89 | 2.73 | 2.47 | 2.92 |
+| Driver input DC level (V) | | extracted core | 1.54 | 1.41 | 1.39 | 1.68 |
+| DAC buffer phase margin, worst (deg) | at least 60 | schematic | 72.2 | 71.5 | 72.3 | 72.3 |
+| Control settling to 2 LSB (ns) | budget 50 | schematic, extracted branches | 31.8 | 45.6 | 40.3 | 32.1 |
+| Bias start-up (ns) | at most 100 | schematic | 22.3 | 35.3 | 30.2 | 16.2 |
+| vg settled on its decap (ns) | budget 40 | schematic | 23.5 | 35.5 | 33.0 | 17.3 |
+| Core drain power, core alone (dBm) | at least 17 | Magic extraction (signoff/pa_core.toml) | 19.17 | 18.87 | 17.64 | 19.17 |
 
-| Figure | Specification | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| Output power after wake-up (dBm) | at least 16 | 18.46 | 17.80 | 16.06 | 18.74 |
-| Output power, 2.400 to 2.4835 GHz (dBm) | at least 16 | 18.37 | 17.67 | 16.01 | 18.69 |
-| PAE (%) | at least 15 | 28.6 | 29.1 | 23.7 | 26.4 |
-| 2nd harmonic, worst over the band (dBc) | at most -25 | -34.9 | -39.3 | -31.1 | -30.6 |
-| 3rd harmonic, worst over the band (dBc) | at most -25 | -42.3 | -35.1 | -40.7 | -33.4 |
-| Supply power, both supplies (mW) | at most 300 at tt | 233.9 | 196.1 | 156.6 | 271.3 |
-| Wake-up time (ns) | at most 200 | 122.1 | 121.3 | 124.2 | 122.1 |
-| Sleep current, both supplies (uA) | at most 10 at ff_hot | -0.43 | -0.19 | 0.15 | 0.12 |
-| Drain fundamental (dBm) | | 20.08 | 19.51 | 17.69 | 20.32 |
-| Filter and tuner loss (dB) | | 1.63 | 1.71 | 1.64 | 1.58 |
-| Driver input DC level (V) | | 1.57 | 1.43 | 1.42 | 1.72 |
-| DAC buffer phase margin, worst (deg) | at least 60 | 76.1 | 75.4 | 76.4 | 70.2 |
-| Bias start-up (ns) | at most 100 | 17.5 | 28.9 | 23.6 | 15.1 |
-| Control settling to 2 LSB (ns) | budget 50 | 43.3 | 63.6 | 54.7 | 31.6 |
+The sleep current is the larger of two readings after 50 ns asleep, with the drive on and with it off. With the drive off it is 0.34 uA at ff_hot and agrees within 0.05 uA between two 49-period windows. With the drive on it is higher and still moves between the windows by more than 0.05 uA, which stands in signoff/pending. The supply power at tt is 285.9 mW at its worst, at 2.400 GHz, which is within its limit but 16 mW over the 270 mW budget, because the saturated stage at the code (1, 0) draws more. The tuned-load row itself needs the model and stands in signoff/pending.
 
-The harmonics, power and PAE in the table are taken at 2.44 GHz except where the row says worst over the band. The sleep current is a mean over 8 RF periods with the drive on, and it carries up to about 0.5 uA of numerical residue from the RF and supply-lead currents, so a reading below zero (tt and ss_cold) only shows that the leakage lies inside that residue. The tuner branch ratio is 2.30 and 2.19 at tt against a target of 3.5 (run `signoff sim signoff/pa.toml branch --corner tt`), so the tuned-load rows, which need the model, are expected to be at risk. The rows not met or not built are listed in signoff/pending.
-
-Plots at tt, drawn by doc/plots.py (`make plots`) from the same run: output power against time during wake-up (doc/wakeup_tt.png), the drain, cascode source and output waveforms at 2.44 GHz (doc/rf_tt.png), and the effective capacitance and Q of both tuner branches against control voltage (doc/branch_tt.png).
+Plots at tt, drawn by doc/plots.py (`make plots`) from a whole sign-off run: output power against time during wake-up (doc/wakeup_tt.png), the drain, cascode source and output waveforms at 2.44 GHz (doc/rf_tt.png), and the effective capacitance and Q of both tuner branches against control voltage (doc/branch_tt.png). doc/layout_pa_core.png shows the drawn core.
 
 ## Output-power margin
 
@@ -115,17 +122,13 @@ Longer runs outside CI, each recorded in the document named:
 
 ## Bench CPU time
 
-CPU time of one run of each bench at tt on this machine (ngspice on one thread), from `signoff sim signoff/pa.toml BENCH --corner tt`, except sleep, which was timed at ff_hot.
+CPU time of single runs on this machine (ngspice on one thread), timed with `time` around `signoff sim signoff/pa.toml BENCH --corner C` while other simulations shared the machine. The runs not listed here were not timed one by one in this revision.
 
-| Bench | Runs per corner | CPU time per run |
+| Bench | Runs in the sign-off | CPU time per run |
 |---|---|---|
-| rf | 3 (band edges and centre) | 2.3 min |
-| wakeup | 1 | 10.9 min |
-| sleep | 1 | 1.6 min |
-| buffer | 1 | 41 s |
-| sequencer | 1 | 56 s |
-| startup | 1 | 12 s |
-| branch | 1 | 8 s |
-| shifter | 1 | 3 s |
+| wakeup, wakeup_codes | 4 and 1 | 14.7 min (ss_cold) |
+| sleep | 4 | 5.8 min (ff_hot) |
+| rf, stress | 12 and 2 | 3.7 min (rf at ss_hot, timed before the core was drawn) |
+| chain deck of the extracted core (scratch) | | 6 s merged, 94 s one device a finger |
 
-`.ci/run` on a clean clone with an empty HOME took 7.8 minutes on 8 cores and 58 CPU-minutes (`make check` 461 s) on an otherwise idle machine, and 12.5 minutes and 94 CPU-minutes in an earlier run while other simulations shared the machine. On 2 cores that comes to about 30 to 47 minutes, at or over the 30-minute aim but within 120. The wakeup bench is the cause, with four of its 11-minute runs. It already runs at 50 points a period over 280 ns, the shortest span in which the final value can be checked against the one 100 ns earlier, and restoring ngspice's default trtol for XSPICE devices stopped the run, so no row was eased to cut it.
+`.ci/run` on a clean clone with an empty HOME, and a copy of the shared folder beside it, took 35.4 minutes on 8 cores and 205 CPU-minutes (`make check` 2110 s), while crossing and stress runs of about 4 cores shared the machine for its first 15 minutes. On 2 cores that comes to about 105 minutes, within the 120-minute limit of CI but far over its 30-minute aim. The wake-up runs are the cause: five of about 15 minutes each, the end-code run among them, which the first whole run started last. The wake-up benches now come first in signoff/pa.toml so that they start first.
