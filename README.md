@@ -14,7 +14,7 @@ This is a hard macro that delivers 16 dBm at 2.400 to 2.4835 GHz into an antenna
 
 ## Results
 
-Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless the row says otherwise. They come from the run `signoff run signoff/pa.toml` inside `.ci/run` on a clean clone of the revision that added the stress and end-code wake-up rows (8 cores, 35 minutes), in which pa_core is its merged extraction and every other block its schematic. The stress rows come from `make stress` and the tuner estimate from `python3 -m model.tuner` (Tuner branches). Rows still open are listed in signoff/pending, which CI prints.
+Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless the row says otherwise. They come from the run `signoff run signoff/pa.toml` inside `.ci/run` on a clean clone of the revision that added the stress and end-code wake-up rows (8 cores, 35 minutes), in which pa_core is its merged extraction and every other block its schematic. The stress rows come from `make stress`, the end-code wake-up times from `signoff sim signoff/pa.toml wakeup_codes --corner C` with the codes and angles of the row wakeup_end_codes, and the tuner estimate from `python3 -m model.tuner` (Tuner branches). Rows still open are listed in signoff/pending, which CI prints.
 
 | Figure | Specification | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -25,7 +25,7 @@ Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless 
 | 3rd harmonic, worst over the band (dBc) | at most -25 | extracted core | -59.0 | -42.5 | -64.9 | -61.4 |
 | Supply power, both supplies (mW) | at most 300 at tt | extracted core | 280.4 | 220.3 | 187.7 | 337.0 |
 | Wake-up time (ns) | at most 200 | extracted core | 127.5 | 127.9 | 132.4 | 126.6 |
-| Wake-up time at the end codes (ns) | at most 200 | extracted core | | 129.1 | | |
+| Wake-up time at the end codes (ns) | at most 200 | extracted core | | 129.1 | 133.2 | |
 | Sleep current, both supplies (uA) | at most 10 at ff_hot | extracted core | 0.04 | 0.07 | 0.26 | 1.82 |
 | Tuned-load distance, \|G\| = 0.5 (dB) | at most 1 | estimate, no channel term | 0.77 | | 1.03 | 1.04 |
 | 50 ohm output with the channel term (dBm) | | estimate | 17.02 | | 14.38 | 17.71 |
