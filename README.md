@@ -14,7 +14,7 @@ This is a hard macro that delivers 16 dBm at 2.400 to 2.4835 GHz into an antenna
 
 ## Results
 
-Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless the row says otherwise. They come from the run `signoff run signoff/pa.toml` inside `.ci/run` on a clean clone of the revision that added the stress and end-code wake-up rows (8 cores, 35 minutes), in which pa_core is its merged extraction and every other block its schematic. The stress rows come from `make stress`, the end-code wake-up times from `signoff sim signoff/pa.toml wakeup_codes --corner C` with the codes and angles of the row wakeup_end_codes, and the tuner estimate from `python3 -m model.tuner` (Tuner branches). Rows still open are listed in signoff/pending, which CI prints.
+Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless the row says otherwise. They come from the run `signoff run signoff/pa.toml` inside `.ci/run` on a clean clone of the revision that holds the end-code wake-up at ss_hot, in which pa_core is its merged extraction and every other block its schematic. The stress rows come from the same run and from `make stress`, the end-code wake-up at ss_cold from `signoff sim signoff/pa.toml wakeup_codes --corner ss_cold` with the codes and angle of the row wakeup_end_codes, and the tuner estimate from `python3 -m model.tuner` (Tuner branches). Rows still open are listed in signoff/pending, which CI prints.
 
 | Figure | Specification | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -131,4 +131,4 @@ CPU time of single runs on this machine (ngspice on one thread), timed with `tim
 | rf, stress | 12 and 2 | 3.7 min (rf at ss_hot, timed before the core was drawn) |
 | chain deck of the extracted core (scratch) | | 6 s merged, 94 s one device a finger |
 
-`.ci/run` on a clean clone with an empty HOME, and a copy of the shared folder beside it, took 35.4 minutes on 8 cores and 205 CPU-minutes (`make check` 2110 s), while crossing and stress runs of about 4 cores shared the machine for its first 15 minutes. On 2 cores that comes to about 105 minutes, within the 120-minute limit of CI but far over its 30-minute aim. The wake-up runs are the cause: five of about 15 minutes each, the end-code run among them, which the first whole run started last. The wake-up benches now come first in signoff/pa.toml so that they start first.
+`.ci/run` on a clean clone with an empty HOME, and a copy of the shared folder beside it, took 25.8 minutes on 8 cores and 179 CPU-minutes (`make check` 1541 s) on an otherwise idle machine. An earlier run of 35.4 minutes shared the machine with crossing and stress runs for its first 15 minutes. On 2 cores the same work comes to about 95 minutes, within the 120-minute limit of CI but far over its 30-minute aim. The wake-up runs are the cause: five of about 15 minutes each, and the end-code run starts about 20 minutes into the sign-off, after the rows of the locked file.
