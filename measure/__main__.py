@@ -71,11 +71,15 @@ def stress_figures(data):
     return figures
 
 
-def wakeup_figures(data):
-    time = column(data, "time")
-    frequency = single(data, "freq_hz")
+def wake_from(data):
+    """Wake time (s) and final squared output amplitude (V^2) of a wake-up run."""
     threshold = single(data, "vccd") / 2.0
-    t_wake, final = wake.wake_time(time, column(data, "vout"), column(data, "en"), frequency, threshold)
+    return wake.wake_time(column(data, "time"), column(data, "vout"), column(data, "en"),
+                          single(data, "freq_hz"), threshold)
+
+
+def wakeup_figures(data):
+    t_wake, final = wake_from(data)
     return {
         "pout_dbm": rf.dbm(final / (2.0 * LOAD_OHM)),
         "t_wake_ns": t_wake * 1e9,
@@ -84,10 +88,7 @@ def wakeup_figures(data):
 
 def wakeup_codes_figures(data):
     """Wake time into an antenna other than 50 ohm, where |V|^2/100 ohm is no output power."""
-    time = column(data, "time")
-    frequency = single(data, "freq_hz")
-    threshold = single(data, "vccd") / 2.0
-    t_wake, final = wake.wake_time(time, column(data, "vout"), column(data, "en"), frequency, threshold)
+    t_wake, final = wake_from(data)
     return {"vout_peak_v": math.sqrt(final), "t_wake_ns": t_wake * 1e9}
 
 
