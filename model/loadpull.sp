@@ -9,10 +9,12 @@ load-pull of the chain at n1: match, driver, interstage, power stage, filter and
 .include ../spice/decap.spice
 
 .param r_load=50 x_load=0
+.param drive_v=1.125
 .param f0=2.44g
 .csparam f_rf={f0}
 .csparam r_load_v={r_load}
 .csparam x_load_v={x_load}
+.csparam drive_open_v={drive_v}
 
 * load reactance
 * both elements are always present so one deck serves either sign of x; the idle one is
@@ -26,8 +28,8 @@ vsup vsup 0 {vdd}
 lsup vsup vdd1 1n
 rsup vdd1 vdd 0.1
 
-* 50 ohm source of 5 dBm available power
-vrf src 0 dc 0 sin(0 1.125 {f0})
+* 50 ohm source, 5 dBm available power at 1.125 v open-circuit
+vrf src 0 dc 0 sin(0 {drive_v} {f0})
 rsrc src rfin 50
 
 * enables and varactor controls
@@ -84,6 +86,7 @@ let psup = -v(vsup)*i(vsup)
 let freq_hz = 0*time + $&f_rf
 let r_ohm = 0*time + $&r_load_v
 let x_ohm = 0*time + $&x_load_v
-wrdata loadpull.dat vn1 vload vdrain idrain psup freq_hz r_ohm x_ohm
+let drive = 0*time + $&drive_open_v
+wrdata loadpull.dat vn1 vload vdrain idrain psup freq_hz r_ohm x_ohm drive
 .endc
 .end

@@ -34,6 +34,8 @@ module wake_seq (
     logic [2:0] dwell;
     logic       en_meta;
     logic       en_sync;
+    logic [4:0] code1_q;
+    logic [4:0] code2_q;
 
     // en synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -98,11 +100,11 @@ module wake_seq (
     // tuner codes
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            code1 <= '0;
-            code2 <= '0;
+            code1_q <= '0;
+            code2_q <= '0;
         end else begin
-            code1 <= tune1;
-            code2 <= tune2;
+            code1_q <= tune1;
+            code2_q <= tune2;
         end
     end
 
@@ -110,11 +112,14 @@ module wake_seq (
     // clk_req also holds the clock while the synchroniser carries a 1, because an en pulse
     // that ends inside it would otherwise stay there with the clock stopped and cut the
     // bias dwell of the next wake
-    assign busy    = state != OFF;
+    // every output is gated by rst_n, so reset holds it low whatever the flip-flops hold
+    assign busy    = rst_n & (state != OFF);
     assign clk_req = rst_n & (en | busy | en_meta | en_sync);
     assign bias_en = rst_n & (en | busy);
-    assign dac_en  = state[1];
-    assign drv_en  = state == RUN;
-    assign ready   = state == RUN;
+    assign dac_en  = rst_n & state[1];
+    assign drv_en  = rst_n & (state == RUN);
+    assign ready   = rst_n & (state == RUN);
+    assign code1   = {5{rst_n}} & code1_q;
+    assign code2   = {5{rst_n}} & code2_q;
 
 endmodule
