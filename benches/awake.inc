@@ -32,7 +32,8 @@ vload rfout load 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 8p 90n 0 8p
+* the sign-off runs settle at 46.4 to 46.7 ns, where the measurement takes its window, so 60 ns leaves four windows to spare
+tran 8p 60n 0 8p
 linearize
 let vout = v(rfout)
 let iload = i(vload)

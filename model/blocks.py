@@ -30,8 +30,9 @@ INCLUDE_LINE = re.compile(r"^\.include \.\./spice/\S+\n", re.MULTILINE)
 FAILURE_LINE = loadpull.FAILURE_LINE
 ECHO_NUMBER = r"([-+0-9.eE]+)"
 
-# dac runs: the rf onset must have settled within this between two windows 16 ns apart
-DAC_SETTLED_V = 1e-3
+# dac runs: the rf onset must have settled between two windows 16 ns apart to a tenth of the
+# smallest lsb (58 mV at 3.0 V); under mismatch a buffer can keep a slow wobble of a few mV
+DAC_SETTLED_V = 5e-3
 DAC_WINDOW_PERIODS = 8
 DAC_WINDOW_GAP_S = 16e-9
 

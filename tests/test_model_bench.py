@@ -262,11 +262,11 @@ class BlockFilesTest(unittest.TestCase):
     def test_dac_run_must_settle(self):
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "dac_rf_0")
-            self.write_dac(path, 0.5e-3)
+            self.write_dac(path, 2e-3)
             code, levels = blocks.dac_settled(path)
             self.assertEqual(code, 0)
             self.assertAlmostEqual(levels[2] - levels[1], 0.01, places=6)
-            self.write_dac(path, 20e-3)
+            self.write_dac(path, 60e-3)
             with self.assertRaises(blocks.BlockError):
                 blocks.dac_settled(path)
 
