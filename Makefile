@@ -24,7 +24,10 @@ signoff: rtl layout
 	cat build/logs/signoff_pa_core.log build/logs/signoff_pa.log; \
 	[ $$core -eq 0 ] && [ $$macro -eq 0 ]
 
-check: test signoff
+# the tests, the sequencer and the layout build side by side, then the sign-off
+check:
+	$(MAKE) -j3 test rtl layout
+	$(MAKE) signoff
 
 # one bench at one corner, for example: make sim BENCH=rf CORNER=ss_hot
 sim: rtl layout

@@ -32,8 +32,9 @@ vload rfout load 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* the sign-off runs settle at 46.4 to 46.7 ns, where the measurement takes its window, so 60 ns leaves four windows to spare
-tran 8p 60n 0 8p
+* the first two windows after 40 ns agree within 0.004 dB in every sign-off run, against 0.05 dB, so
+* 52 ns leaves one window to spare
+tran 8p 52n 0 8p
 linearize
 let vout = v(rfout)
 let iload = i(vload)

@@ -95,3 +95,13 @@ Layout fault build
 ------------------
 
 The planted drain-via fault first rebuilt the whole layout target, whose extraction step refuses a layout that fails LVS. The build then failed before the LVS check, and signoff counted the fault as not caught. The fault's build now makes only the GDS, and LVS catches it.
+
+Reset held from time zero
+-------------------------
+
+The reset test in Icarus holds rst_n low from its declaration in two of its four cases. Icarus then gives the flip-flops no falling edge, and the clock is stopped in reset because clk_req is low, so no flip-flop is ever reset. Before the fix the outputs that decode the state and the codes were unknown throughout reset, 14 bits in all. Every output is now gated by rst_n, so reset holds it low whatever the flip-flops hold. After the release the outputs still follow flip-flops that were never reset, and the test counts 30 unknown output bits over the two cases. The synthesised flip-flops reset on the level of RESET_B, which the sequencer testbench shows on the kit cells. The row logic_reset stands in signoff/pending.
+
+DAC settling under mismatch in the model
+----------------------------------------
+
+The model applies the branch swing to each DAC buffer at codes 0 and 31 and first required the control to settle within 1 mV between two windows 16 ns apart. In mismatch sample 2 at tt the buffer of branch 1 keeps a slow wobble of about 3 mV at code 0 (period near 40 ns), so the model run stopped. The same samples give the buffer its low phase margin (buffer_pm_mismatch). A wobble of 3 mV is a twentieth of an LSB and moves the branch by far less than the tuner's resolution, so the settling limit is now a tenth of the smallest LSB (5 mV), and the mean of the last window is used.

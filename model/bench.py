@@ -27,7 +27,7 @@ RF_DECK = os.path.join(ROOT, "benches", "rf.sp")
 BENCHES = os.path.join(ROOT, "benches")
 
 # fit points at n1 (ohm), spanning the impedances the codes present at |G| up to 0.5
-FIT_POINTS = ((6, -10), (10, -40), (15, 12), (20, -25), (27, -10), (27, 25), (45, -55), (60, 0), (90, -25))
+FIT_POINTS = ((6, -10), (10, -40), (20, -25), (27, 25), (45, -55), (60, 0), (90, -25))
 NOMINAL_DRIVE_V = 1.125
 DRIVE_DBM = (-10.0, -4.0, 1.0, 5.0)
 SOURCE_OHM = 50.0
@@ -59,7 +59,7 @@ def build(setup, channel=True):
     channel_notes = network.add_channel_term({1: branch1, 2: branch2}, setup.vdd) if channel else {}
     dacs = blocks.dacs(setup, 0.85 * setup.vdd, 0.9 * setup.vdd)
 
-    points = blocks.chain_points(setup, FIT_POINTS, NOMINAL_DRIVE_V, "loadpull")
+    points = blocks.chain_points(setup, [(r, x, NOMINAL_DRIVE_V) for r, x in FIT_POINTS], "loadpull")
     fitted, fit_rms, supply_rms = drain.fit(filter_abcd, setup.vdd, points)
     macro = network.Macro(fitted, branch1, branch2, coil_z, dacs["ctl_v"][1], dacs["ctl_v"][2])
     return {
@@ -93,14 +93,12 @@ def sweep(model, code50):
 
 
 def drive_sweep(setup, model, z_n1_50, efficiency50):
-    rows = []
-    for level in DRIVE_DBM:
-        name = f"drive_{level:+g}dbm".replace("+", "p").replace("-", "m")
-        row = blocks.chain_point(setup, name, round(z_n1_50.real, 3), round(z_n1_50.imag, 3), drive_volts(level))
-        row["gain_db"] = row["pout_dbm"] + 10 * math.log10(efficiency50) - level
-        rows.append(row)
+    load = (round(z_n1_50.real, 3), round(z_n1_50.imag, 3))
+    rows = blocks.chain_points(setup, [load + (drive_volts(level),) for level in DRIVE_DBM], "drive")
+    for row in rows:
+        row["gain_db"] = row["pout_dbm"] + 10 * math.log10(efficiency50) - row["pin_dbm"]
     rows.sort(key=lambda row: row["pin_dbm"])
-    check = model["macro"].drain.power_n1(complex(rows[-1]["r_ohm"], rows[-1]["x_ohm"]))
+    check = model["macro"].drain.power_n1(complex(*load))
     return rows, float(drain.dbm(check)) - rows[-1]["pout_dbm"]
 
 
@@ -160,7 +158,8 @@ def run_model(setup, channel=True):
 
 def model_figures(setup):
     model, rows, code50, pout50_w, pae50, z_n1_50, efficiency50 = run_model(setup, channel=True)
-    drives, check_db = drive_sweep(setup, model, z_n1_50, efficiency50)
+    # gain and compression belong to the nominal model; a mismatch sample is judged on its tuned loads
+    drives, check_db = drive_sweep(setup, model, z_n1_50, efficiency50) if not setup.sample else ([], None)
 
     pout50 = float(drain.dbm(pout50_w))
     edge = [row for row in rows if row["gamma"] == 0.5]
@@ -179,18 +178,17 @@ def model_figures(setup):
         print(f"load |G| 0.5 at {row['angle_deg']:3d} deg: code {row['best'][0]:2d},{row['best'][1]:2d}  "
               f"{power:6.2f} dBm  pae {row['pae_pct'][row['best']]:5.1f} %  (50 ohm code: "
               f"{float(drain.dbm(row['solved']['pout_w'][code50])):6.2f} dBm)")
-    small = drives[0]
     figures = {
         "tuned_dev_db": deviation,
         "worst_angle_deg": edge[worst]["angle_deg"],
         "pout50_dbm": pout50,
         "pae50_pct": pae50,
-        "gain_db": small["gain_db"],
-        "compression_db": small["gain_db"] - drives[-1]["gain_db"],
         "fit_rms_db": model["fit_rms_db"],
         "fit_supply_rms_mw": model["supply_rms_mw"],
-        "check50_db": check_db,
     }
+    if drives:
+        figures.update({"gain_db": drives[0]["gain_db"], "compression_db": drives[0]["gain_db"] - drives[-1]["gain_db"],
+                        "check50_db": check_db})
     return figures
 
 

@@ -48,6 +48,7 @@ class Setup:
     work: str
     corner: str
     vdd: float
+    sample: bool = False
 
 
 def setup_from_environment(environ=os.environ):
@@ -69,7 +70,7 @@ def setup_from_environment(environ=os.environ):
     if not os.path.isfile(environ["SIGNOFF_NETLIST"]):
         raise BlockError(f"{environ['SIGNOFF_NETLIST']} does not exist")
     return Setup(header, os.path.abspath(environ["SIGNOFF_NETLIST"]), os.path.abspath(environ["SIGNOFF_DIR"]),
-                  environ["SIGNOFF_CORNER"], vdd)
+                  environ["SIGNOFF_CORNER"], vdd, bool(environ.get("SIGNOFF_SEED")))
 
 
 # decks
@@ -238,10 +239,8 @@ def dacs(setup, swing1, swing2):
     both ends of the span, and the supply power of the dacs and buffers."""
     folder, log = simulate(setup, "dac", compose(setup, "dac.sp", {"swing1": swing1, "swing2": swing2}))
     rows = echoed(log, "dac_op", 4)
-    codes = [int(row[0]) for row in rows]
-    if sorted(codes) != list(range(CODES)):
-        raise BlockError(f"dac: operating points for codes {sorted(codes)}, expected 0 to {CODES - 1}")
-    rows.sort(key=lambda row: row[0])
+    if [round(row[0]) for row in rows] != list(range(CODES)) or any(abs(row[0] - round(row[0])) > 1e-6 for row in rows):
+        raise BlockError(f"dac: operating points for codes {[row[0] for row in rows]}, expected 0 to {CODES - 1} in order")
     static = {1: np.array([row[1] for row in rows]), 2: np.array([row[2] for row in rows])}
     supply = np.array([row[3] for row in rows])
     idle = echoed(log, "dac_idle", 1)
@@ -269,19 +268,38 @@ def dacs(setup, swing1, swing2):
 
 # chain
 
-def chain_point(setup, name, resistance, reactance, drive_v):
-    params = {"r_load": resistance, "x_load": reactance, "drive_v": drive_v}
-    title = f"chain at {resistance:g} {reactance:+g}j ohm at n1, {drive_v:g} v open-circuit drive"
-    folder, _ = simulate(setup, name, compose(setup, "loadpull.sp", params, title))
-    try:
-        row = loadpull.measure_run(folder, resistance, reactance)
-    except loadpull.LoadPullError as error:
-        raise BlockError(str(error)) from None
-    row.update({"r_ohm": resistance, "x_ohm": reactance, "drive_v": drive_v,
-                "pin_dbm": rf.dbm(drive_v ** 2 / (8 * 50.0))})
-    return row
+def chain_deck(setup, points, title):
+    """The load-pull deck with its analysis repeated for each (resistance, reactance, drive) point,
+    in one ngspice process, so the kit's models are read once."""
+    text = compose(setup, "loadpull.sp", title=title)
+    head, rest = text.split("\n.control\n", 1)
+    analysis = rest.split("\n.endc", 1)[0]
+    if analysis.count("wrdata loadpull.dat ") != 1:
+        raise BlockError("loadpull.sp: expected one 'wrdata loadpull.dat' in its control block")
+    blocks = []
+    for index, (resistance, reactance, drive_v) in enumerate(points):
+        blocks.append(f"alterparam r_load={resistance:.6g}\nalterparam x_load={reactance:.6g}\n"
+                      f"alterparam drive_v={drive_v:.6g}\nreset\n"
+                      + analysis.replace("wrdata loadpull.dat ", f"wrdata point{index}.dat ") + "\ndestroy all")
+    return head + "\n.control\n" + "\n".join(blocks) + "\n.endc\n.end\n"
 
 
-def chain_points(setup, points, drive_v, prefix):
-    return [chain_point(setup, f"{prefix}_r{resistance:g}_x{reactance:g}", resistance, reactance, drive_v)
-            for resistance, reactance in points]
+def chain_points(setup, points, name):
+    """The chain at n1 into each (resistance, reactance) at each open-circuit drive (V)."""
+    # the deck takes each value to 6 digits
+    points = [tuple(float(f"{value:.6g}") for value in point) for point in points]
+    title = f"chain at n1 over {len(points)} loads and drives"
+    folder, _ = simulate(setup, name, chain_deck(setup, points, title))
+    rows = []
+    for index, (resistance, reactance, drive_v) in enumerate(points):
+        try:
+            row = loadpull.measure_run(folder, resistance, reactance, f"point{index}.dat")
+            drive = float(column(read_wrdata(os.path.join(folder, f"point{index}.dat")), "drive")[0])
+        except (loadpull.LoadPullError, MeasureError) as error:
+            raise BlockError(str(error)) from None
+        if not math.isclose(drive, drive_v, rel_tol=1e-5):
+            raise BlockError(f"{folder}: point {index} ran with a drive of {drive:g} V, not {drive_v:g} V")
+        row.update({"r_ohm": resistance, "x_ohm": reactance, "drive_v": drive_v,
+                    "pin_dbm": rf.dbm(drive_v ** 2 / (8 * 50.0))})
+        rows.append(row)
+    return rows

@@ -25,17 +25,18 @@ rdac_off enb_src dac_off 1k
 rdac_sleep_on enb_src dac_on 1e12
 rdac_sleep_off en_src dac_off 1e12
 
-* code bits and their complements, one code for both dacs
-vb0 b0 0 dc 0
-vb1 b1 0 dc 0
-vb2 b2 0 dc 0
-vb3 b3 0 dc 0
-vb4 b4 0 dc 0
-vb0b b0b 0 dc {vdd}
-vb1b b1b 0 dc {vdd}
-vb2b b2b 0 dc {vdd}
-vb3b b3b 0 dc {vdd}
-vb4b b4b 0 dc {vdd}
+* code bits and their complements from one code source
+vcode code 0 dc 0
+bb0 b0 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
+bb1 b1 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bb2 b2 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bb3 b3 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bb4 b4 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bb0b b0b 0 v = {vdd} - v(b0)
+bb1b b1b 0 v = {vdd} - v(b1)
+bb2b b2b 0 v = {vdd} - v(b2)
+bb3b b3b 0 v = {vdd} - v(b3)
+bb4b b4b 0 v = {vdd} - v(b4)
 
 xbias bias_on bias_off vg ib1 ib2 vdd 0 bias
 xdac1 dac_on dac_off b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b tap1 vdd 0 dac
@@ -62,62 +63,27 @@ cw_bias_off bias_off 0 30f
 cw_dac_on dac_on 0 30f
 cw_dac_off dac_off 0 30f
 
-.save v(ctl1) v(ctl2) v(vsup) i(vsup)
+.save v(ctl1) v(ctl2) v(vsup) i(vsup) v(b0) v(b1) v(b2) v(b3) v(b4)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* operating point at every code; the rf sources are at zero there
-foreach bit4 0 1
-  foreach bit3 0 1
-    foreach bit2 0 1
-      foreach bit1 0 1
-        foreach bit0 0 1
-          let high0 = $bit0 * vdd_v
-          let high1 = $bit1 * vdd_v
-          let high2 = $bit2 * vdd_v
-          let high3 = $bit3 * vdd_v
-          let high4 = $bit4 * vdd_v
-          let low0 = vdd_v - high0
-          let low1 = vdd_v - high1
-          let low2 = vdd_v - high2
-          let low3 = vdd_v - high3
-          let low4 = vdd_v - high4
-          alter vb0 dc=$&high0
-          alter vb1 dc=$&high1
-          alter vb2 dc=$&high2
-          alter vb3 dc=$&high3
-          alter vb4 dc=$&high4
-          alter vb0b dc=$&low0
-          alter vb1b dc=$&low1
-          alter vb2b dc=$&low2
-          alter vb3b dc=$&low3
-          alter vb4b dc=$&low4
-          op
-          let code = $bit0 + 2*$bit1 + 4*$bit2 + 8*$bit3 + 16*$bit4
-          let ctl1_v = v(ctl1)
-          let ctl2_v = v(ctl2)
-          let psup_w = -v(vsup)*i(vsup)
-          echo "dac_op $&code $&ctl1_v $&ctl2_v $&psup_w"
-          destroy all
-        end
-      end
-    end
-  end
+* every code, each from its own operating point, where the rf sources are at zero
+* a dc sweep over the codes took longer (33 s against 24 s at tt)
+foreach level 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alter vcode dc=$level
+  op
+  let code_n = (v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4)) / vdd_v
+  let ctl1_v = v(ctl1)
+  let ctl2_v = v(ctl2)
+  let psup_w = -v(vsup)*i(vsup)
+  echo "dac_op $&code_n $&ctl1_v $&ctl2_v $&psup_w"
+  destroy all
 end
+alter vcode dc=0
 
 * bias alone, dacs and buffers asleep, for the supply power that the chain already counts
-alter vb0 dc=0
-alter vb1 dc=0
-alter vb2 dc=0
-alter vb3 dc=0
-alter vb4 dc=0
-alter vb0b dc=$&vdd_v
-alter vb1b dc=$&vdd_v
-alter vb2b dc=$&vdd_v
-alter vb3b dc=$&vdd_v
-alter vb4b dc=$&vdd_v
 alter rdac_on = 1e12
 alter rdac_off = 1e12
 alter rdac_sleep_on = 1k
@@ -132,26 +98,15 @@ alter rdac_sleep_on = 1e12
 alter rdac_sleep_off = 1e12
 
 * the branch swing at both ends of the span, long enough for the buffers to take up its onset
-foreach bits 0 1
-  let high = $bits * vdd_v
-  let low = vdd_v - high
-  alter vb0 dc=$&high
-  alter vb1 dc=$&high
-  alter vb2 dc=$&high
-  alter vb3 dc=$&high
-  alter vb4 dc=$&high
-  alter vb0b dc=$&low
-  alter vb1b dc=$&low
-  alter vb2b dc=$&low
-  alter vb3b dc=$&low
-  alter vb4b dc=$&low
-  tran 40p 80n 0 40p
+foreach level 0 31
+  alter vcode dc=$level
+  tran 40p 48n 0 40p
   linearize
   let vctl1 = v(ctl1)
   let vctl2 = v(ctl2)
-  let code = 0*time + 31*$bits
+  let code = 0*time + $level
   let freq_hz = 0*time + $&f_rf
-  wrdata dac_rf_{$bits} vctl1 vctl2 code freq_hz
+  wrdata dac_rf_{$level} vctl1 vctl2 code freq_hz
   destroy all
 end
 .endc

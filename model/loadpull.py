@@ -38,7 +38,7 @@ REACTANCES = (-55, -40, -25, -10, 0, 12, 25)
 # the tuner estimate counts the codes that fall outside the grid, so a change that reaches them shows
 UNREACHED = {(6, -55), (6, 12), (6, 25), (10, -55), (10, 25), (15, 25)}
 
-STOP_S = 60e-9
+STOP_S = 52e-9
 STEP_S = 8e-12
 IMPEDANCE_TOLERANCE = 0.01
 COLUMNS = ("r_ohm", "x_ohm", "pout_dbm", "drain_fund_dbm", "pdc_mw", "pae_pct", "settled_ns", "cpu_s")
@@ -167,7 +167,7 @@ def simulate(folder, deck, init):
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
-def measure_run(folder, resistance, reactance):
+def measure_run(folder, resistance, reactance, data_name="loadpull.dat"):
     log_path = os.path.join(folder, "run.log")
     try:
         with open(log_path) as handle:
@@ -180,7 +180,7 @@ def measure_run(folder, resistance, reactance):
         raise LoadPullError(f"{folder}: ngspice reported '{line}'")
 
     try:
-        data = read_wrdata(os.path.join(folder, "loadpull.dat"))
+        data = read_wrdata(os.path.join(folder, data_name))
         time = column(data, "time")
         if time[-1] < STOP_S - STEP_S:
             raise LoadPullError(f"{folder}: the run stops at {time[-1] * 1e9:.2f} ns, not {STOP_S * 1e9:.0f} ns")

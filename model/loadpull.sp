@@ -75,7 +75,7 @@ rload nr 0 {r_load}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 8p 60n 0 8p
+tran 8p 52n 0 8p
 linearize
 let vn1 = v(n1)
 let vload = v(nr)

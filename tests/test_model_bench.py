@@ -9,7 +9,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model import bench, blocks, drain, network, tuner  # noqa: E402
+from model import bench, blocks, codes, drain, network, tuner  # noqa: E402
 
 W0 = tuner.OMEGA
 THROUGH = np.eye(2, dtype=complex)
@@ -169,6 +169,39 @@ class ChoiceTest(unittest.TestCase):
         self.assertAlmostEqual(network.tuned_deviation([17.9, 16.4], 17.5)[0], 1.1, places=9)
         with self.assertRaises(network.NetworkError):
             network.tuned_deviation([float("nan")], 17.5)
+
+
+class CodesTest(unittest.TestCase):
+
+    def write_surface(self, path, power50, best):
+        with open(path, "w") as handle:
+            handle.write("gamma,angle_deg,code1,code2,pout_dbm\n")
+            for code1 in range(32):
+                for code2 in range(32):
+                    handle.write(f"0,0,{code1},{code2},{power50(code1, code2)}\n")
+            for angle, power in zip(codes.ANGLES_DEG, best):
+                for code1 in range(32):
+                    for code2 in range(32):
+                        handle.write(f"0.5,{angle},{code1},{code2},{power - (code1 + code2) * 0.01}\n")
+
+    def test_distance_on_either_side(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "model_surface.csv")
+            self.write_surface(path, lambda code1, code2: 17.0 + 0.1 * code1, [17.5, 16.8, 17.2, 17.0, 17.0, 17.0, 17.0, 17.0])
+            power50, best = codes.read_surface(path)
+            spread = codes.distances(power50, best)
+            self.assertAlmostEqual(spread[0, 0], 0.5, places=9)
+            self.assertAlmostEqual(spread[10, 3], 1.2, places=9)
+            self.assertAlmostEqual(spread[3, 0], 0.5, places=9)
+
+    def test_garbled_surface_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "model_surface.csv")
+            self.write_surface(path, lambda code1, code2: float("nan") if code1 == 5 else 17.0, [17.0] * 8)
+            with self.assertRaises(codes.CodesError):
+                codes.read_surface(path)
+            with self.assertRaises(codes.CodesError):
+                codes.read_surface(os.path.join(folder, "nokit.csv"))
 
 
 class BlockFilesTest(unittest.TestCase):
