@@ -36,9 +36,11 @@ sim: rtl layout
 branch: layout
 	signoff sim $(CONFIG) branch --corner $(CORNER)
 
-# datasheet plots from the last whole sign-off run
+# datasheet plots and tables from the last whole sign-off run, named by RUN
 plots:
+	@test -n "$(RUN)" || { echo "make plots needs RUN, the name of the sign-off run"; exit 1; }
 	$(PYTHON) doc/plots.py build/signoff/pa/spec
+	$(PYTHON) doc/tables.py build/signoff/pa "$(RUN)"
 
 clean:
 	rm -rf build

@@ -29,7 +29,7 @@ First review
      - high
      - A single MOS varactor behind a MIM reaches a branch ratio of 2 to 3 at its RF swing, where the tuned-load row needs about 4.
      - Anti-series varactor pair with control at the centre node, target ratio 3.5.
-     - Branch bench (ratio 2.30 and 2.19 at tt, target not reached, see Tuner branches). Rows tuned_load and tuned_load_mismatch are not built yet and stand in signoff/pending.
+     - Branch bench (ratio 1.97 and 1.95 at tt on the extracted core, target not reached, listed in signoff/pending as branch_ratio). Rows tuned_load and tuned_load_mismatch on the model. tuned_load misses at ss_cold and ss_hot and stands in signoff/pending.
    * - 4
      - high
      - At 16.5 dBm the branch-2 varactor carries most of the 2.1 V swing at rfout, which gives H2 of -12 to -22 dBc.
@@ -39,7 +39,7 @@ First review
      - high
      - At ff_hot and a load of 0.5 at -45 degrees, a varactor with DAC control on its source and drain sees 6 to 6.9 V across its oxide.
      - The pair halves the swing. The control span is 0.35 to 0.95 of vdd with the gates at vdd, so the DC gate-to-channel voltage stays within 2.34 V at 3.6 V, and the buffers pull the controls to vdd in sleep.
-     - The rf bench prints vox_max_v and vds_max_v at 50 ohm. The stress bench over the eight loads is not built yet and stands in signoff/pending.
+     - ``make stress`` over the eight loads at ff_hot with best and 50 ohm codes (Corners and crossings, Device stress), whose worst cases are the rows stress_vgs, stress_oxide, stress_vds and stress_junction.
    * - 6
      - high
      - With clk stopped in sleep the sequencer never samples en, so a host that waits for busy never restarts the clock.
@@ -49,7 +49,7 @@ First review
      - high
      - A gate-fed varactor needs a feed resistor of at least 8.5 kohm, so its control settles in about 93 ns and wake-up takes about 238 ns at ss_cold.
      - Centre-node control through 1 kohm. The vg decap is 30 pF with a start-up boost in the bias block.
-     - Row wakeup_time at every corner (124 ns at most). Startup bench with the vg decap and buffer loads (rows bias_startup and vg_settle). Row ctl_settle of the buffer bench, which misses its 50 ns budget at the slow corners (63.6 ns at ss_cold) and is listed in signoff/pending.
+     - Row wakeup_time at every corner. Startup bench with the vg decap and buffer loads (rows bias_startup and vg_settle). Row ctl_settle of the buffer bench at every corner.
    * - 8
      - medium
      - At ss_cold a follower with one input pair clips 14 to 16 of the 32 codes, while the loads of magnitude 0.5 need codes near 0 and 31.
@@ -86,13 +86,13 @@ Second review
    * - 12
      - high
      - The tuner coverage assumed a varactor Q of 40, while a pair long enough for 3.5:1 has a channel Q near 11 and the kit's model has no channel resistance. At the 50 ohm code and at the largest C1 the extra loss moves the worst tuned-load distance from about 0.9 dB to about 1.2 dB, and simulation would still report a pass.
-     - None yet. The branch bench measures Q from the model alone (7 to 23). The model must add an estimated channel and gate resistance to each varactor, and the choice of device length, L0 and the optimum at n1 must use that Q.
-     - Open, listed in signoff/pending under tuned_load.
+     - The model adds the channel and gate resistance of each varactor pair, estimated from its drawn fingers and the overdrive at code 0, in series with the branch admittance, and the tuner estimate uses the same term.
+     - Rows tuned_load and model_pout_tt on the model. tuned_load misses at ss_cold and ss_hot and stands in signoff/pending.
    * - 13
      - high
      - At 3.0 V and a load of 0.5 at +45 degrees, 3.4 V peak on rfout with branch 2 at its lowest control would swing the centre node below vss, forward-bias the source and drain junctions, clamp the RF and lift the control.
      - The control span starts at 0.35 of vdd, so the centre node sits at 1.05 V or more at 3.0 V. With 3.4 V peak on rfout at the low end of the span the centre node falls only to 0.085 V at ss_cold and 0.10 V at tt, and the branch admittance is the same as at the 50 ohm swing within 1%.
-     - Row centre_node_low of the branch bench at every corner. The model's branch admittance against RF amplitude is not built yet and is listed in signoff/pending.
+     - Row centre_node_low of the branch bench at every corner. The model takes each branch's admittance at RF amplitudes of 0.5 to 5 V and solves the amplitudes at each load and code.
    * - 14
      - medium
      - The pair runs from the RF node to ground, so its centre node carries half the swing. Through the control resistor about 1 mA peak at 2.44 GHz reaches the buffer output, which has no loop gain there, so the control rectifies and moves with output power and load.
@@ -102,12 +102,12 @@ Second review
      - medium
      - Behind a tenfold MIM the centre node presents about 13 pF, so a full-span step through 2 to 5 kohm needs 73 to 184 ns to come within 2 LSB, and the wakeup bench names no code, so an end code can exceed 200 ns unseen.
      - The control resistor is 1 kohm, and the wakeup bench runs at the 50 ohm codes (26 and 26).
-     - Wakeup bench at the 50 ohm codes. The wakeup run at the end codes of both branches with matching loads is not built yet and is listed in signoff/pending.
+     - Wakeup bench at the 50 ohm code. Row wakeup_end_codes at ss_hot with branch 1 at code 31 and branch 2 at code 0 into the load that the tuner estimate matches them to.
    * - 16
      - high
      - At ff_hot into 150 ohm the output reaches about 4.7 V peak, so each varactor sees about 2.3 V peak on top of its DC bias, and no bench checks device stress at the detuned loads the macro is made for.
      - The DC gate-to-channel voltage is held within 2.34 V at 3.6 V by the control span, which leaves 3.2 V for the swing against the 5.5 V limit.
-     - The rf bench prints the peak oxide and drain voltages at 50 ohm. The stress bench at ff_hot over the eight loads with best and untuned codes is not built yet and is listed in signoff/pending.
+     - ``make stress`` at ff_hot over the eight loads with best and 50 ohm codes, and its worst cases as the rows stress_vgs, stress_oxide, stress_vds and stress_junction.
 
 Sequencer
 ---------
@@ -125,7 +125,7 @@ Sequencer
      - medium
      - An en pulse of about 35 ns ends while the synchroniser still holds it. With clk_req given as en or busy, the clock then stops with a 1 left in both flip-flops, and the next wake reaches TUNE at 40 ns and RUN at 90 ns, which gives the bias generator only 40 ns before dac_en.
      - clk_req also holds the clock while either synchroniser flip-flop carries a 1.
-     - Sequencer testbench, 35 ns en pulse followed by a wake (``make rtl-test``).
+     - Sequencer testbench, 35 ns en pulse followed by a wake (``make rtl-test``). The logic bench (row logic_bench) drives pulses that end inside the synchroniser, each followed by a full wake, against its reference model.
 
 Review of the first circuit's changes
 -------------------------------------
@@ -148,12 +148,12 @@ Review of the first circuit's changes
      - medium
      - The kit's model has no channel resistance, so a code that moves the branches toward inversion shows less tuner loss on transistors than silicon would have, and a model that adds the channel term reads below the transistors at 50 ohm.
      - The tuner estimate adds an estimated channel and gate resistance to every varactor from its geometry and is given with and without it. No output-power margin is taken from a code move.
-     - Tuner estimate per corner with and without the channel term (Tuner branches). The agreement row, which needs the model, stands in signoff/pending.
+     - Tuner estimate per corner with and without the channel term (Tuner branches). Row agreement compares the model without the channel term with the rf deck at every corner, and the datasheet gives the size of the channel term (Model).
    * - 20
      - high
      - The tuned-load distance was sized at tt. At ss_hot the stage was drive-limited, its optimum at n1 moved from about 26 - j17 to 32 - j12 ohm, and a transistor load-pull put the tuner at 1.89 dB.
      - The driver is twice as wide and the vg replica runs at twice the current density, so the drain reaches its knee at ss_hot (drain minimum 0.7 V against 0.8 V) and the drain fundamental rose from 17.7 to 18.4 dBm. The chain is load-pulled at tt, ss_hot and ff_hot on the extracted core, and the tuner is sized on the worst corner.
-     - ``make loadpull`` (tables in model/results), tuner estimate per corner (Tuner branches). Row tuned_load, which needs the model, stands in signoff/pending.
+     - ``make loadpull`` (tables in model/results), tuner estimate per corner (Tuner branches). Row tuned_load on the model at every corner, which misses at ss_cold and ss_hot and stands in signoff/pending.
    * - 21
      - high
      - The 0.006 dB output-power margin at ss_hot did not survive extraction: the MIM bottom plates, the gate strap and the drain bus add capacitance that detunes the gate tank and the drain.
@@ -163,4 +163,4 @@ Review of the first circuit's changes
      - high
      - A load-pull grid of 42 points a corner costs 42 to 63 CPU-min, and with the extracted core the sign-off run would exceed its 30-minute aim on 8 cores.
      - The full load-pull grid is a make target outside CI whose results are recorded. The chain decks carry no DACs or shifters. The extracted core is simulated with each group of parallel fingers as one instance, which runs 15 times faster than Magic's one device a finger and agrees with it within 0.07 dB.
-     - CI time in the README. The recorded load-pull tables. The drain model fitted to a few load-pull points belongs to the model, which stands in signoff/pending.
+     - CI time in the README. The model fits its drain model to 7 load-pull points a corner, and ``make drain-check`` compares the fit with the recorded grids of 57 points (tables drain_check_CORNER.csv in model/results).

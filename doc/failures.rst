@@ -105,3 +105,8 @@ DAC settling under mismatch in the model
 ----------------------------------------
 
 The model applies the branch swing to each DAC buffer at codes 0 and 31 and first required the control to settle within 1 mV between two windows 16 ns apart. In mismatch sample 2 at tt the buffer of branch 1 keeps a slow wobble of about 3 mV at code 0 (period near 40 ns), so the model run stopped. The same samples give the buffer its low phase margin (buffer_pm_mismatch). A wobble of 3 mV is a twentieth of an LSB and moves the branch by far less than the tuner's resolution, so the settling limit is now a tenth of the smallest LSB (5 mV), and the mean of the last window is used.
+
+Sign-off run time
+-----------------
+
+With the model, agree, load150, logic and flow benches the whole sign-off took 33 minutes on 8 cores in the working tree, against the 30-minute aim of CI. signoff starts the runs of the locked rows first and those of the project's own rows after them, so the end-code wake-up run (row wakeup_end_codes, 11.5 minutes under load) started only at 19.2 minutes, when the four locked wake-up runs, themselves 16 to 19 minutes long with every core busy, had finished. The awake runs (rf, stress, agree, load150) and the model's chain runs were cut from 90 and 60 ns to 52 ns, because every run settles at the first pair of windows after 40 ns to 0.004 dB (chain 0.009 dB) against 0.05 dB. The model's chain points now share one ngspice process, both branches run in one transient, and the drain model is fitted to seven points instead of nine (0.19, 0.17 and 0.22 dB rms against the recorded grids). With these changes the CI run on a clean clone of commit c80cc7d still took 32.9 minutes. A step limit of 16 ps for the end-code run gave a wake time of 133.197 ns, the same as at 8 ps, but the run still took 9.2 minutes, which suggests that ngspice's own error control sets the step there, so it was not kept. The run time stays over its aim.

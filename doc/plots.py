@@ -94,7 +94,7 @@ def pout_band(root):
     rows = [row for row in csv.DictReader(open(os.path.join(root, "values.csv"))) if row["row"] == "pout_band"]
     if not rows:
         raise SystemExit(f"plots.py: no pout_band rows in {root}/values.csv")
-    figure, axis = plt.subplots(figsize=(6, 3.2))
+    figure, axis = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
         points = sorted((float(row["where"].split("freq=")[1]), float(row["value"]))
                         for row in rows if row["where"].split()[0] == corner)
@@ -103,7 +103,7 @@ def pout_band(root):
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("output power (dBm)")
     axis.grid(True)
-    axis.legend(loc="lower left", ncol=4)
+    axis.legend(loc="upper center", bbox_to_anchor=(0.5, -0.22), ncol=4)
     figure.tight_layout()
     save(figure, "pout_band.png", root)
 

@@ -195,9 +195,29 @@ The rf testbench ran at code (1, 0) and L0 = 2.5 nH on the extracted core, at 2.
 
 Both harmonics stay below -30 dBc at every corner. Output power at ss_hot keeps only 0.21 dB over 16 dBm, below the 16.5 dBm budget, and the estimate with the channel term puts it at about 14.4 dBm. The centre node of branch 2 stays at 0.06 V or higher at every corner with 3.4 V on rfout (run ``signoff sim signoff/pa.toml branch --corner tt,ss_cold,ss_hot,ff_hot -j 3 --samples 0 --out build/work/tuner/branch_final``). The 50 ohm swing on rfout now reaches 3.0 V, so a detuned load carries more than the 3.4 V of that check.
 
+The model at every corner
+-------------------------
+
+The sign-off judges the tuner on the model (model/), which rebuilds every table above from block simulations at the run's corner: seven load-pull points of the chain with a fitted drain model in place of the grid, the branches over 15 controls and 4 RF amplitudes with their amplitudes solved at each load, the DAC outputs at all 32 codes, and the channel term. The row tuned_load takes the distance of the best power from the 50 ohm figure on either side.
+
+.. table:: The model in the CI run of commit c80cc7d, code (1, 0)
+
+   =======  =============  =================  ===================  =====================
+   Corner   Distance (dB)  Worst angle (deg)  50 ohm figure (dBm)  Without channel (dBm)
+   =======  =============  =================  ===================  =====================
+   tt       0.82           0                  17.84                19.48
+   ss_cold  1.83           45                 16.22                18.35
+   ss_hot   1.07           225                15.03                16.67
+   ff_hot   0.90           135                18.54                19.81
+   =======  =============  =================  ===================  =====================
+
+The last column is the model of the agree bench, which leaves the channel term out, and it lies within 0.21 to 0.44 dB of the whole macro on transistors (row agreement). With the channel term every load of magnitude 0.5 gets more power from its best code than the 50 ohm code delivers, so the distance is an excess at every corner. The channel term costs the 50 ohm code about 1.6 dB, because code (1, 0) holds both branches in inversion, where the channel resistance is largest, while the detuned loads pick depletion-side codes.
+
+The choice of the 50 ohm code decides the figure. ``python3 -m model.codes`` reads the same run's tables of every code at every load (model_surface.csv of each model run) and gives the distance of every possible 50 ohm code. The best code at 50 ohm ((23, 25) at tt, 1.67 dB above (1, 0)) leaves the detuned loads up to 2.07 dB short at tt and 2.16 dB at ss_cold. The code with the smallest distance differs at each corner ((2, 13) at tt with 0.61 dB, (8, 21) at ss_cold with 0.69 dB), and the best single code for every corner, (4, 31), still comes to 1.07 dB at ss_cold. No code therefore meets the row at every corner, and none of these codes meets the harmonic rule. The row stands in signoff/pending with these figures.
+
 Limits of this cut
 ------------------
 
-The harmonic rule and the 50 ohm output power cannot both be met by these branches. The rule allows only the inversion end, where the branches carry their largest capacitance and, with the channel term, a Q near 5. The depletion end would need the channel well below threshold over the whole RF swing, which the gate bias at vdd does not give at 0.95 vdd. The model's 50 ohm figure at ss_hot is 16.26 dBm without the channel term and 14.38 dBm with it, against 16 dBm.
+The harmonic rule and the 50 ohm output power cannot both be met by these branches. The rule allows only the inversion end, where the branches carry their largest capacitance and, with the channel term, a Q near 5. The depletion end would need the channel well below threshold over the whole RF swing, which the gate bias at vdd does not give at 0.95 vdd. The estimate's 50 ohm figure at ss_hot was 16.26 dBm without the channel term and 14.38 dBm with it, and the model's is 16.67 and 15.03 dBm, against 16 dBm.
 
 The load-pull grid does not cover every impedance that the codes present. At ss_hot up to 124 of the 1024 codes fall outside it at the 69 + j65 ohm load, which the estimate counts as unavailable.

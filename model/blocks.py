@@ -4,7 +4,6 @@ import glob
 import math
 import os
 import re
-import subprocess
 from dataclasses import dataclass
 
 import numpy as np
@@ -97,15 +96,10 @@ def simulate(setup, name, text):
     os.makedirs(folder, exist_ok=True)
     for stale in glob.glob(os.path.join(glob.escape(folder), "*")):
         os.remove(stale)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICE_INIT)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        try:
-            code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-        except OSError as error:
-            raise BlockError(f"cannot start ngspice: {error.strerror}") from None
+    try:
+        code, _ = loadpull.simulate(folder, text, SPICE_INIT)
+    except loadpull.LoadPullError as error:
+        raise BlockError(str(error)) from None
     with open(os.path.join(folder, "run.log")) as handle:
         log = handle.read()
     failure = FAILURE_LINE.search(log)

@@ -14,7 +14,7 @@ This is a hard macro that delivers 16 dBm at 2.400 to 2.4835 GHz into an antenna
 
 ## Results
 
-Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless the row says otherwise. They come from the run `signoff run signoff/pa.toml` inside `.ci/run` on a clean clone of the revision that holds the end-code wake-up at ss_hot, in which pa_core is its merged extraction and every other block its schematic. The stress rows come from the same run and from `make stress`, the end-code wake-up at ss_cold from `signoff sim signoff/pa.toml wakeup_codes --corner ss_cold` with the codes and angle of the row wakeup_end_codes, and the tuner estimate from `python3 -m model.tuner` (Tuner branches). Rows still open are listed in signoff/pending, which CI prints.
+Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless the row says otherwise. They come from the run `signoff run signoff/pa.toml` inside `.ci/run` on a clean clone of commit c80cc7d (the CI run), in which pa_core is its merged extraction and every other block its schematic. The stress rows come from the same run and from `make stress`, and the end-code wake-up at ss_cold from `signoff sim signoff/pa.toml wakeup_codes --corner ss_cold` with the codes and angle of the row wakeup_end_codes. Rows still open are listed in signoff/pending, which CI prints. doc/datasheet.rst gives every row of the sign-off with its worst figure.
 
 | Figure | Specification | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -26,9 +26,13 @@ Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless 
 | Supply power, both supplies (mW) | at most 300 at tt | extracted core | 280.4 | 220.3 | 187.7 | 337.0 |
 | Wake-up time (ns) | at most 200 | extracted core | 127.5 | 127.9 | 132.4 | 126.6 |
 | Wake-up time at the end codes (ns) | at most 200 | extracted core | | 129.1 | 133.2 | |
-| Sleep current, both supplies (uA) | at most 10 at ff_hot | extracted core | 0.04 | 0.07 | 0.26 | 1.82 |
-| Tuned-load distance, \|G\| = 0.5 (dB) | at most 1 | estimate, no channel term | 0.77 | | 1.03 | 1.04 |
-| 50 ohm output with the channel term (dBm) | | estimate | 17.02 | | 14.38 | 17.71 |
+| Sleep current, both supplies (uA) | at most 10 at ff_hot | extracted core | 0.06 | 0.03 | 0.28 | 1.81 |
+| Tuned-load distance, \|G\| = 0.5 (dB) | at most 1 | model | 0.82 | 1.83 | 1.07 | 0.90 |
+| Tuned-load distance, 5 mismatch samples (dB) | at most 1 | model | 0.75 to 0.85 | | | |
+| 50 ohm output with the channel term (dBm) | at least 16 at tt (own row) | model | 17.84 | 16.22 | 15.03 | 18.54 |
+| Model against transistors at 50 ohm (dB) | at most 1 | model, extracted core | 0.37 | 0.23 | 0.21 | 0.44 |
+| Small-signal gain, compression at 5 dBm (dB) | | model | 20.5, 8.0 | 20.3, 9.3 | 17.4, 7.6 | 20.5, 7.4 |
+| PAE into 150 ohm with the model's code (31, 28) (%) | at least 15 at tt (stretch) | extracted core | 22.1 | | | |
 | Gate-oxide and gate-source voltage, eight loads (V) | at most 5.5 | extracted core, make stress | | | | 4.82 |
 | Drain-source voltage, eight loads (V) | at most 10.5 | extracted core, make stress | | | | 4.18 |
 | Lowest n+ node, eight loads (V) | at least -0.3 | extracted core, make stress | | | | -0.12 |
@@ -42,9 +46,17 @@ Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless 
 | vg settled on its decap (ns) | budget 40 | schematic | 23.5 | 35.5 | 33.0 | 17.3 |
 | Core drain power, core alone (dBm) | at least 17 | Magic extraction (signoff/pa_core.toml) | 19.17 | 18.87 | 17.64 | 19.17 |
 
-The sleep current is the larger of two readings after 50 ns asleep, with the drive on and with it off. With the drive off it is 0.34 uA at ff_hot and agrees within 0.05 uA between two 49-period windows. With the drive on it is higher and still moves between the windows by more than 0.05 uA, which stands in signoff/pending. The supply power at tt is 285.9 mW at its worst, at 2.400 GHz, which is within its limit but 16 mW over the 270 mW budget, because the saturated stage at the code (1, 0) draws more. The tuned-load row itself needs the model and stands in signoff/pending.
+| Sequencer figure | Specification | Source | Value |
+|---|---|---|---|
+| Logic bench failures | 0 | RTL in Verilator | 0 |
+| Unknown output bits after reset | 0 | RTL in Icarus | 30 (pending) |
+| Setup and hold slack at 100 MHz, slow and fast corners, 5% derate (ns) | at least 0 | routed sequencer | 0.12, 0.13 |
+| Routing, DRC and antenna violations and unrouted nets | 0 | routed sequencer | 0 |
+| Order and timing errors of the kit cells at every corner | 0 | synthesised cells | 0 |
 
-Plots at tt, drawn by doc/plots.py (`make plots`) from a whole sign-off run: output power against time during wake-up (doc/wakeup_tt.png), the drain, cascode source and output waveforms at 2.44 GHz (doc/rf_tt.png), and the effective capacitance and Q of both tuner branches against control voltage (doc/branch_tt.png). doc/layout_pa_core.png shows the drawn core.
+The sleep current is the larger of two readings after 50 ns asleep, with the drive on and with it off. With the drive off it is 0.34 uA at ff_hot and agrees within 0.05 uA between two 49-period windows. With the drive on it is higher and still moves between the windows by more than 0.05 uA, which stands in signoff/pending. The supply power at tt is 285.9 mW at its worst, at 2.400 GHz, which is within its limit but 16 mW over the 270 mW budget, because the saturated stage at the code (1, 0) draws more. The tuned-load row misses at ss_cold and ss_hot: with the channel term the 50 ohm code delivers less than the codes that the detuned loads pick, and no 50 ohm code brings every corner within 1 dB (Tuner branches, The model at every corner). The unknown outputs after reset come from a reset held low from time zero in Icarus, which gives the flip-flops no edge (doc/failures.rst).
+
+Plots, drawn by doc/plots.py and tables by doc/tables.py (`make plots RUN="..."`) from a whole sign-off run: output power against frequency at each corner (doc/pout_band.png), delivered power over the \|G\| = 0.5 circle untuned and tuned (doc/tuned_load.png), output power against time during wake-up (doc/wakeup_tt.png), the drain, cascode source and output waveforms at 2.44 GHz (doc/rf_tt.png), and the effective capacitance and Q of both tuner branches against control voltage (doc/branch_tt.png). doc/layout_pa_core.png shows the drawn core.
 
 ## Output-power margin
 
@@ -71,7 +83,8 @@ The target for the schematic at ss_hot is therefore 16 + 0.43 + 0.5 = 16.93 dBm 
 | level_shift | spice/level_shift.spice | vccd to vdd shifter that resolves off without vccd |
 | input_match, interstage, harmonic_filter, decap, coil | spice/ | passive networks |
 | pa_top | spice/pa_top.spice | the macro |
-| wake_seq | rtl/wake_seq.sv | wake-up sequencer |
+| wake_seq | rtl/wake_seq.sv, benches/logic/, flow/ | wake-up sequencer, its logic bench and its OpenROAD flow |
+| model | model/ | Python model from block simulations: drain model, branches, DACs, tuner |
 
 pa_core is drawn by layout/pa_core.py with klayout.db, every size a constant at the top of the script (doc/layout_pa_core.png). The cascode pair is drawn as four rows of finger stacks (source, gate of m1, mid, gate of m2, drain), 100 gates a row, with a p-tap ring and tap strips between the rows, and the outer and inner devices of each varactor pair alternate finger by finger. The core is 387 x 135 um. Magic extracts it with capacitance only, one device a finger, and layout/merge_fingers.py joins each group of parallel fingers into one instance with m and mult, which every bench of signoff/pa.toml then simulates. The tuner, its branch tables, the load-pulls and the coverage estimate are described in doc/tuner.rst, the crossing runs and the model check in doc/corners.rst, design failures in doc/failures.rst, and the design review table in doc/design_review.rst.
 
@@ -95,9 +108,19 @@ pa_core is drawn by layout/pa_core.py with klayout.db, every size a constant at 
 
 The project is judged by `signoff`, a tool the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-There are two configurations. signoff/pa_core.toml (kind analog) holds the drawn core to DRC in KLayout and Magic, to LVS against spice/pa_core.spice and to its own row (core_drain_power, the core driven through real source and load impedances), and plants a layout fault (a via missing under one row of drain straps) that LVS must catch. signoff/pa.toml (kind models) holds every row of the specification and the project's own rows, simulating the extracted core in every bench, and plants a circuit fault in the bias block that the vg settling row must catch.
+There are two configurations. signoff/pa_core.toml (kind analog) holds the drawn core to DRC in KLayout and Magic, to LVS against spice/pa_core.spice and to its own row (core_drain_power, the core driven through real source and load impedances), and plants a layout fault (a via missing under one row of drain straps) that LVS must catch. signoff/pa.toml (kind models) holds every row of the specification and the project's own rows, simulating the extracted core in every bench. Its planted faults are a circuit fault in the bias block (a boost device left at its old length), caught by the vg settling row; a circuit fault that moves the model (the coupling MIM between driver and gate entered at a tenth of its side), caught by the model's 50 ohm row at tt; and a logic fault (drv_en decoded one state early), caught by the logic bench.
 
-Besides signoff, the project needs ngspice 45 with the Icarus d_cosim support (ivlng), Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout with its Python module, Python 3 and the sky130A kit under $PDK_ROOT.
+Besides the ngspice decks, signoff/pa.toml runs five command benches:
+
+| Bench | Command | What it runs |
+|---|---|---|
+| model | `python3 -m model bench` | the model of model/ from its own block simulations at the run's corner, every code at every load |
+| agree | `python3 -m model agree` | the model without the channel term, then the rf deck at 50 ohm and 2.44 GHz on transistors |
+| load150 | `python3 -m model load150` | the model's best code for 150 ohm, then the rf deck into 150 ohm with it |
+| logic | `bash benches/logic/run.sh` | the sequencer against its reference model in Verilator, and the reset test in Icarus |
+| flow | `bash flow/run.sh` | the sequencer through the stock OpenROAD flow (sky130hd, 100 MHz), timed at the slow and fast corners with a 5% derate |
+
+Besides signoff, the project needs ngspice 45 with the Icarus d_cosim support (ivlng), Icarus Verilog, Verilator 5 with a C++ compiler, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Magic, Netgen, KLayout with its Python module, Python 3 and the sky130A kit under $PDK_ROOT.
 
 ## Running
 
@@ -109,26 +132,31 @@ Run the tests and the whole sign-off, as CI does:
 
     make check
 
-`make check` runs the measurement and model tests, the sequencer testbench in Icarus, draws and extracts pa_core, and then runs `signoff run` on both configurations side by side, keeping each log in build/logs. `.ci/run` installs what it needs, runs `make check`, prints signoff/pending and fails unless both verdicts are PASS or OPEN.
+`make check` runs the measurement and model tests and the sequencer testbench in Icarus while it draws and extracts pa_core, and then runs `signoff run` on both configurations side by side, keeping each log in build/logs. `.ci/run` installs what it needs, runs `make check`, prints signoff/pending and fails unless both verdicts are PASS or OPEN.
 
 Longer runs outside CI, each recorded in the document named:
 
 | Target | What it runs | Recorded in |
 |---|---|---|
 | make loadpull | the chain at n1 over 57 impedances at tt, ss_hot and ff_hot | model/results, doc/tuner.rst |
+| make drain-check | the model at tt, ss_hot and ff_hot, its fitted drain model against the recorded load-pull grids | model/results/drain_check_CORNER.csv, doc/datasheet.rst |
 | make stress | the macro at ff_hot into the eight loads of \|G\| = 0.5, each with its best code and with the 50 ohm code | doc/corners.rst |
 | make crossings | each block's shortest bench at the crossings of process, supply, temperature and passives | doc/corners.rst |
 | make layout doc/layout_pa_core.png | the layout, its extraction and its picture | |
+| make plots | the datasheet's plots and tables from the last whole sign-off run (needs doc/requirements.txt) | doc/datasheet.rst |
 
 ## Bench CPU time
 
-CPU time of single runs on this machine (ngspice on one thread), timed with `time` around `signoff sim signoff/pa.toml BENCH --corner C` while other simulations shared the machine. The runs not listed here were not timed one by one in this revision.
+CPU time of single runs on this machine (ngspice on one thread), timed with `time` around `signoff sim signoff/pa.toml BENCH --corner C`, or read from the command benches' own cpu_s figure in the CI run, while other simulations shared the machine. The runs not listed here were not timed one by one in this revision.
 
 | Bench | Runs in the sign-off | CPU time per run |
 |---|---|---|
-| wakeup, wakeup_codes | 4 and 1 | 14.7 min (ss_cold) |
+| wakeup, wakeup_codes | 4 and 1 | 14.7 min (ss_cold), 9.2 min (wakeup_codes, ss_hot) |
 | sleep | 4 | 5.8 min (ff_hot) |
-| rf, stress | 12 and 2 | 3.7 min (rf at ss_hot, timed before the core was drawn) |
-| chain deck of the extracted core (scratch) | | 6 s merged, 94 s one device a finger |
+| rf, stress | 12 and 2 | 3.7 min (rf at ss_hot, 90 ns, timed before the core was drawn; the runs now stop at 52 ns) |
+| model | 4 and 5 mismatch samples | 2.1 min alone at tt, 2.3 to 3.7 min in the CI run |
+| agree, load150 | 4 and 1 | 4.4 to 6.3 min in the CI run (the model and one rf run) |
+| logic, flow | 1 and 1 | 0.5 min, 1.6 min |
+| chain deck of the extracted core (scratch) | | 5 s merged, 94 s one device a finger |
 
-`.ci/run` on a clean clone with an empty HOME, and a copy of the shared folder beside it, took 25.8 minutes on 8 cores and 179 CPU-minutes (`make check` 1541 s) on an otherwise idle machine. An earlier run of 35.4 minutes shared the machine with crossing and stress runs for its first 15 minutes. On 2 cores the same work comes to about 95 minutes, within the 120-minute limit of CI but far over its 30-minute aim. The wake-up runs are the cause: five of about 15 minutes each, and the end-code run starts about 20 minutes into the sign-off, after the rows of the locked file.
+`.ci/run` on a clean clone of commit c80cc7d with an empty HOME, and a copy of the shared folder beside it, took 32.9 minutes on 8 cores and 227 CPU-minutes (`make check` 1961 s), over the 30-minute aim. The wake-up runs set the length. The four wake-up runs of the locked rows take 16 to 19 minutes each when all 8 cores are busy, signoff starts the runs of the project's own rows only after every run of the locked rows, and the end-code run (row wakeup_end_codes) then takes another 11.5 minutes, so its start at 19.2 minutes and its length give the run's end. The model, agree and load150 runs add 48 CPU-minutes to the locked rows. The awake and chain runs were shortened from 90 and 60 ns to 52 ns, the model's chain points share one ngspice process, and a 16 ps step for the end-code run gave the same wake time and no shorter run (doc/failures.rst). On 2 cores the same 227 CPU-minutes come to about 115 minutes at most.
