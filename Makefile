@@ -16,9 +16,10 @@ test: rtl rtl-test
 	$(PYTHON) -m unittest discover -s tests -v
 
 # the drawn core and the macro on its extraction run side by side; each verdict is the last line of its log
+# the core's few runs take two cores, so the macro's runs keep the rest
 signoff: rtl layout
 	mkdir -p build/logs
-	signoff run signoff/pa_core.toml > build/logs/signoff_pa_core.log 2>&1 & core=$$!; \
+	signoff run -j 2 signoff/pa_core.toml > build/logs/signoff_pa_core.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG) > build/logs/signoff_pa.log 2>&1; macro=$$?; \
 	wait $$core; core=$$?; \
 	cat build/logs/signoff_pa_core.log build/logs/signoff_pa.log; \
