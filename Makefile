@@ -16,7 +16,7 @@ test: rtl rtl-test
 	$(PYTHON) -m unittest discover -s tests -v
 
 # the drawn core and the macro on its extraction run side by side; each verdict is the last line of its log
-# the core's few runs take two cores, so the macro's runs keep the rest
+# the core's few runs take two cores, so fewer runs share the cores while the macro's runs start
 signoff: rtl layout
 	mkdir -p build/logs
 	signoff run -j 2 signoff/pa_core.toml > build/logs/signoff_pa_core.log 2>&1 & core=$$!; \
