@@ -16,7 +16,7 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "doc")
-CONFIGS = ("signoff/pa_first.toml", "signoff/pa.limits.toml", "signoff/pa.toml")
+CONFIGS = ("signoff/pa.limits.toml", "signoff/pa.toml")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
 SOURCES = {
