@@ -3,7 +3,7 @@ Tunable class-F power amplifier macro
 
 The macro is a 2.4 GHz class-F power amplifier for SKY130, built from g5v0d10v5 devices, kit resistors and MIM capacitors. It delivers 16 dBm or more from 2.400 to 2.4835 GHz into 50 ohm with 5 dBm of drive, from a supply of 3.0 to 3.6 V and over -40 to 105 C. A harmonic filter at the drain holds a 2nd-harmonic short and a 3rd-harmonic open. Behind it a CLC pi tuner, whose two shunt branches are MIM capacitors in series with anti-series MOS varactor pairs, re-matches the fundamental when the antenna drifts. Two 5-bit DACs with buffers set the varactor controls. A wake-up sequencer in the host's logic domain steps the bias, the DACs and the driver out of power-down, and the macro sleeps between bursts.
 
-Figures below come from the sign-off run of .ci/run on a clean clone of commit c80cc7d (the CI run) unless a table names another run. Each figure says whether it comes from the model, from a block's schematic or from the extracted core (pa_core drawn and extracted, every other block its schematic).
+Figures below come from the sign-off run of .ci/run on a clean clone of commit 3a646fd (the CI run) unless a table names another run. Each figure says whether it comes from the model, from a block's schematic or from the extracted core (pa_core drawn and extracted, every other block its schematic).
 
 Block diagram
 -------------

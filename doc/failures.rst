@@ -109,4 +109,4 @@ The model applies the branch swing to each DAC buffer at codes 0 and 31 and firs
 Sign-off run time
 -----------------
 
-With the model, agree, load150, logic and flow benches the whole sign-off took 33 minutes on 8 cores in the working tree, against the 30-minute aim of CI. signoff starts the runs of the locked rows first and those of the project's own rows after them, so the end-code wake-up run (row wakeup_end_codes, 11.5 minutes under load) started only at 19.2 minutes, when the four locked wake-up runs, themselves 16 to 19 minutes long with every core busy, had finished. The awake runs (rf, stress, agree, load150) and the model's chain runs were cut from 90 and 60 ns to 52 ns, because every run settles at the first pair of windows after 40 ns to 0.004 dB (chain 0.009 dB) against 0.05 dB. The model's chain points now share one ngspice process, both branches run in one transient, and the drain model is fitted to seven points instead of nine (0.19, 0.17 and 0.22 dB rms against the recorded grids). With these changes the CI run on a clean clone of commit c80cc7d still took 32.9 minutes. A step limit of 16 ps for the end-code run gave a wake time of 133.197 ns, the same as at 8 ps, but the run still took 9.2 minutes, which suggests that ngspice's own error control sets the step there, so it was not kept. Running the core's configuration on two cores left the CI run at 33.8 minutes (commit 90ca79f). A scratch configuration showed that signoff takes the rows of included files in their order, but with the two longest project rows (the end-code wake-up and the sleep current at every corner) included ahead of the locked file, the CI run still began with the locked rows' runs, so that change was taken back. The run time stays over its aim.
+With the model, agree, load150, logic and flow benches the whole sign-off took 33 minutes on 8 cores in the working tree, against the 30-minute aim of CI. signoff starts the runs of the locked rows first and those of the project's own rows after them, so the end-code wake-up run (row wakeup_end_codes, 11.5 minutes under load) started only at 19.2 minutes, when the four locked wake-up runs, themselves 16 to 19 minutes long with every core busy, had finished. The awake runs (rf, stress, agree, load150) and the model's chain runs were cut from 90 and 60 ns to 52 ns, because every run settles at the first pair of windows after 40 ns to 0.004 dB (chain 0.009 dB) against 0.05 dB. The model's chain points now share one ngspice process, both branches run in one transient, and the drain model is fitted to seven points instead of nine (0.19, 0.17 and 0.22 dB rms against the recorded grids). With these changes the CI run on a clean clone of commit c80cc7d still took 32.9 minutes. A step limit of 16 ps for the end-code run gave a wake time of 133.197 ns, the same as at 8 ps, but the run still took 9.2 minutes, which suggests that ngspice's own error control sets the step there, so it was not kept. Running the core's configuration on two cores left the CI run at 33.8 minutes (commit 90ca79f). A scratch configuration showed that signoff takes the rows of included files in their order, but with the two longest project rows (the end-code wake-up and the sleep current at every corner) included ahead of the locked file, the CI run still began with the locked rows' runs, so that change was taken back. The run time stays over its aim (35.8 minutes for commit 3a646fd).

@@ -200,7 +200,7 @@ The model at every corner
 
 The sign-off judges the tuner on the model (model/), which rebuilds every table above from block simulations at the run's corner: seven load-pull points of the chain with a fitted drain model in place of the grid, the branches over 15 controls and 4 RF amplitudes with their amplitudes solved at each load, the DAC outputs at all 32 codes, and the channel term. The row tuned_load takes the distance of the best power from the 50 ohm figure on either side.
 
-.. table:: The model in the CI run of commit c80cc7d, code (1, 0)
+.. table:: The model in the CI run of commit 3a646fd, code (1, 0)
 
    =======  =============  =================  ===================  =====================
    Corner   Distance (dB)  Worst angle (deg)  50 ohm figure (dBm)  Without channel (dBm)

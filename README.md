@@ -14,7 +14,7 @@ This is a hard macro that delivers 16 dBm at 2.400 to 2.4835 GHz into an antenna
 
 ## Results
 
-Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless the row says otherwise. They come from the run `signoff run signoff/pa.toml` inside `.ci/run` on a clean clone of commit c80cc7d (the CI run), in which pa_core is its merged extraction and every other block its schematic. The stress rows come from the same run and from `make stress`, and the end-code wake-up at ss_cold from `signoff sim signoff/pa.toml wakeup_codes --corner ss_cold` with the codes and angle of the row wakeup_end_codes. Rows still open are listed in signoff/pending, which CI prints. doc/datasheet.rst gives every row of the sign-off with its worst figure.
+Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless the row says otherwise. They come from the run `signoff run signoff/pa.toml` inside `.ci/run` on a clean clone of commit 3a646fd (the CI run), in which pa_core is its merged extraction and every other block its schematic. The stress rows come from the same run and from `make stress`, and the end-code wake-up at ss_cold from `signoff sim signoff/pa.toml wakeup_codes --corner ss_cold` with the codes and angle of the row wakeup_end_codes. Rows still open are listed in signoff/pending, which CI prints. doc/datasheet.rst gives every row of the sign-off with its worst figure.
 
 | Figure | Specification | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -151,7 +151,7 @@ CPU time of single runs on this machine (ngspice on one thread), timed with `tim
 
 | Bench | Runs in the sign-off | CPU time per run |
 |---|---|---|
-| wakeup, wakeup_codes | 4 and 1 | 14.7 min (ss_cold), 9.2 min (wakeup_codes, ss_hot) |
+| wakeup, wakeup_codes | 4 and 1 | 14.7 min (ss_cold); 11.5 to 14 min (wakeup_codes at ss_hot in the CI runs) |
 | sleep | 4 | 5.8 min (ff_hot) |
 | rf, stress | 12 and 2 | 3.7 min (rf at ss_hot, 90 ns, timed before the core was drawn; the runs now stop at 52 ns) |
 | model | 4 and 5 mismatch samples | 2.1 min alone at tt, 2.3 to 3.7 min in the CI run |
@@ -159,4 +159,4 @@ CPU time of single runs on this machine (ngspice on one thread), timed with `tim
 | logic, flow | 1 and 1 | 0.5 min, 1.6 min |
 | chain deck of the extracted core (scratch) | | 5 s merged, 94 s one device a finger |
 
-`.ci/run` on a clean clone of commit c80cc7d with an empty HOME, and a copy of the shared folder beside it, took 32.9 minutes on 8 cores and 227 CPU-minutes (`make check` 1961 s), over the 30-minute aim. The wake-up runs set the length. The four wake-up runs of the locked rows take 16 to 19 minutes each when all 8 cores are busy, signoff starts the runs of the project's own rows only after every run of the locked rows, and the end-code run (row wakeup_end_codes) then takes another 11.5 minutes, so its start at 19.2 minutes and its length give the run's end. The model, agree and load150 runs add 48 CPU-minutes to the locked rows. The awake and chain runs were shortened from 90 and 60 ns to 52 ns, the model's chain points share one ngspice process, and a 16 ps step for the end-code run gave the same wake time and no shorter run (doc/failures.rst). On 2 cores the same 227 CPU-minutes come to about 115 minutes at most.
+`.ci/run` on a clean clone of commit 3a646fd with an empty HOME, and a copy of the shared folder beside it, took 35.8 minutes on 8 cores and 242 CPU-minutes (`make check` 2137 s), over the 30-minute aim; the two runs before it, of commits c80cc7d and 90ca79f with the same figures, took 32.9 and 33.8 minutes. The wake-up runs set the length. The four wake-up runs of the locked rows take 15 to 19 minutes each when all 8 cores are busy, signoff starts the runs of the project's own rows only after every run of the locked rows, and the end-code run (row wakeup_end_codes) then takes another 11.5 to 14 minutes, so its start at about 19 minutes and its length give the run's end. The model, agree and load150 runs add about 48 CPU-minutes to the locked rows. The awake and chain runs were shortened from 90 and 60 ns to 52 ns and the model's chain points share one ngspice process, and a 16 ps step for the end-code run gave the same wake time and no shorter run (doc/failures.rst). On 2 cores the same 242 CPU-minutes come to about two hours at most.
