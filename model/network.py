@@ -70,10 +70,9 @@ class GridBranch:
         if self.channel_ohm == 0 and self.gate_ohm == 0:
             return np.zeros(np.shape(control))
         table = self.small_signal_table()
-        smallest = table["c_pf"].min()
         capacitance = np.interp(control, table["ctl_v"], table["c_pf"])
-        share = np.clip((capacitance - smallest) / (self.reference_c - smallest), 0.0, 1.0)
-        return self.channel_ohm * share + self.gate_ohm
+        return tuner.channel_series_ohm(capacitance, table["c_pf"].min(), self.reference_c,
+                                        self.channel_ohm, self.gate_ohm)
 
     def admittance(self, control, amplitude):
         admittance = self.interpolate("y", control, amplitude)

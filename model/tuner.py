@@ -237,15 +237,21 @@ class Branch:
     def series_ohm(self, control):
         if self.channel_ohm == 0 and self.gate_ohm == 0:
             return np.zeros(np.shape(control))
-        smallest = self.table["c_pf"].min() * 1e-12
-        share = np.clip((self.capacitance(control) - smallest) / (self.reference_c - smallest), 0.0, 1.0)
-        return self.channel_ohm * share + self.gate_ohm
+        return channel_series_ohm(self.capacitance(control), self.table["c_pf"].min() * 1e-12, self.reference_c,
+                                  self.channel_ohm, self.gate_ohm)
 
     def admittance(self, control):
         capacitance = self.capacitance(control)
         inverse_q = np.interp(control, self.table["ctl_v"], 1.0 / self.table["q"])
         admittance = OMEGA * capacitance * (inverse_q + 1j)
         return 1.0 / (1.0 / admittance + self.series_ohm(control))
+
+
+def channel_series_ohm(capacitance, smallest, reference, channel_ohm, gate_ohm):
+    """Series resistance of a pair: the channel in full at the reference capacitance, fading to none
+    at the smallest (depleted) capacitance, and the gate always."""
+    share = np.clip((capacitance - smallest) / (reference - smallest), 0.0, 1.0)
+    return channel_ohm * share + gate_ohm
 
 
 def inversion_overdrive(table, control):
