@@ -46,12 +46,17 @@ RING_W = 0.6
 RING_GAP = 0.6
 CASCODE_BARS = (("vss", 0.0, 0.34), ("mid", 0.42, 0.54), ("drain", 0.62, 1.0))
 VARACTOR_BAR = 0.8
-DRAIN_STRAP_W = 3.0
-DRAIN_STRAP_PITCH = 10.0
-DRAIN_BUS_W = 5.0
 TRUNK_W = 3.0
 BLOCK_GAP = 6.0
 MIM_GAP = 3.0
+
+# power path, sized for 100 ma average at 105 c against the tech lef limits derated from 90 c
+POWER_STRIP_W = 0.7     # finger met1, 0.66 ma where it meets its bar
+POWER_STRAP_W = 3.0     # met3 and met4, at most 14 ma in one of the 8 drain straps
+POWER_STRAP_PITCH = 4.75
+POWER_BUS_W = 12.0      # met3 and met4, half the stage current toward each end
+POWER_BUS_GAP = 1.0
+POWER_BUS_OVERHANG = 3.0
 
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "polyres": (66, 13),
@@ -126,7 +131,7 @@ FAR = INNER_STRAP + STRAP_SPACE + 0.19
 STRAP_REACH = FAR - 0.03 + OUTER_STRAP
 
 
-def mos_row(x, y, w, l, outer, nets, bars, local):
+def mos_row(x, y, w, l, outer, nets, bars, local, strip, mirror):
     """one row of gates over a diffusion strip from (x, y), w high; returns its right end"""
     pitch = SD + l
     end = x + len(outer) * pitch + SD
@@ -141,10 +146,11 @@ def mos_row(x, y, w, l, outer, nets, bars, local):
         rect("li", centre - 0.085, low - 0.02, centre + 0.085, high + 0.02)
         cuts("licon", centre - 0.085, low + 0.09, centre + 0.085, high - 0.09)
         cuts("mcon", centre - 0.085, low + 0.06, centre + 0.085, high - 0.06)
-        rect("met1", centre - 0.145, low, centre + 0.145, high)
+        half = SD / 2 if net in local else strip / 2
+        rect("met1", centre - half, low, centre + half, high)
         for bar, bottom, top in bars:
             if bar == net:
-                cuts("via1", centre - 0.075, y + bottom + 0.085, centre + 0.075, y + top - 0.085)
+                cuts("via1", centre - half + 0.06, y + bottom + 0.085, centre + half - 0.06, y + top - 0.085)
 
     # gates contacted at both ends, the inner net next to the diffusion and the outer net beyond it
     inner_gates = [x + SD + i * pitch for i, flag in enumerate(outer) if not flag]
@@ -155,8 +161,9 @@ def mos_row(x, y, w, l, outer, nets, bars, local):
     for side, edge in ((1, y + w), (-1, y)):
         def band(low, high):
             return (edge + low, edge + high) if side > 0 else (edge - high, edge - low)
-        for gates, near, strap, x1, x2 in ((inner_gates, 0.19, INNER_STRAP, x - BUS_GAP - BUS_W, end),
-                                           (outer_gates, FAR, OUTER_STRAP, x, end + BUS_GAP + BUS_W)):
+        west, east = (x - BUS_GAP - BUS_W, end), (x, end + BUS_GAP + BUS_W)
+        for gates, near, strap, (x1, x2) in ((inner_gates, 0.19, INNER_STRAP, east if mirror else west),
+                                             (outer_gates, FAR, OUTER_STRAP, west if mirror else east)):
             low, high = band(near, near + 0.17)
             for left in gates:
                 cuts("licon", left + 0.08, low, left + l - 0.08, high)
@@ -177,19 +184,22 @@ def strap_band(bottom, w, side, outer=False):
     return bottom - near - strap, bottom - near
 
 
-def finger_array(x, y, w, l, rows, gates, outer, nets, bars, local=()):
-    """rows of fingers with their gate buses and substrate ring; returns the places that the routing needs"""
+def finger_array(x, y, w, l, rows, gates, outer, nets, bars, local=(), strip=SD, mirror=False):
+    """rows of fingers with their gate buses and substrate ring, the inner bus at the west end unless
+    mirrored; returns the places that the routing needs"""
     pitch = w + 2 * STRAP_REACH + ROW_GAP
     bottoms = [y + STRAP_REACH + r * pitch for r in range(rows)]
     for r, bottom in enumerate(bottoms):
-        end = mos_row(x, bottom, w, l, [outer(r, i) for i in range(gates)], [nets(r, i) for i in range(gates + 1)], bars, local)
+        end = mos_row(x, bottom, w, l, [outer(r, i) for i in range(gates)], [nets(r, i) for i in range(gates + 1)], bars, local, strip, mirror)
     top_edge = bottoms[-1] + w + STRAP_REACH
-    inner_bus = (x - BUS_GAP - BUS_W, strap_band(bottoms[0], w, -1)[0], x - BUS_GAP, strap_band(bottoms[-1], w, 1)[1])
-    outer_bus = (end + BUS_GAP, y, end + BUS_GAP + BUS_W, top_edge)
+    west, east = (x - BUS_GAP - BUS_W, x - BUS_GAP), (end + BUS_GAP, end + BUS_GAP + BUS_W)
+    inner_x, outer_x = (east, west) if mirror else (west, east)
+    inner_bus = (inner_x[0], strap_band(bottoms[0], w, -1)[0], inner_x[1], strap_band(bottoms[-1], w, 1)[1])
+    outer_bus = (outer_x[0], y, outer_x[1], top_edge)
     rect("met1", *inner_bus)
     rect("met1", *outer_bus)
-    collector = inner_bus[0] - BUS_GAP - COLLECTOR_W
-    inside = (collector - RING_GAP, y - RING_GAP, outer_bus[2] + RING_GAP, top_edge + RING_GAP)
+    collector = west[0] - BUS_GAP - COLLECTOR_W
+    inside = (collector - RING_GAP, y - RING_GAP, east[1] + RING_GAP, top_edge + RING_GAP)
     ring(*inside)
 
     # substrate taps between rows, so that no diffusion lies far from a tap
@@ -219,38 +229,55 @@ def cascode(x, y, trunk):
     gates = CASCODE_FINGERS * CASCODE_HALVES * 2 // CASCODE_ROWS
     assert gates % 4 == 0 and gates * CASCODE_ROWS == 2 * CASCODE_FINGERS * CASCODE_HALVES, "cascode rows must hold whole periods"
     bars = [(net, low * CASCODE_W, high * CASCODE_W) for net, low, high in CASCODE_BARS]
+    source, drain = bars[0], bars[2]
+
+    # m1 keeps the outer strap, screened from the drain fingers by the vdd strap, and the buses are
+    # mirrored so that the gate leaves at the west end, clear of the vdd trunk
     array = finger_array(x, y, CASCODE_W, CASCODE_L, CASCODE_ROWS, gates,
-                         lambda r, i: i % 4 in (0, 3), lambda r, i: ("vss", "mid", "drain", "mid")[i % 4], bars, local={"mid"})
-    collector, inside, outside = array["collector"], array["inside"], array["outside"]
-    reach = {"vss": (x, outside[2]), "mid": (collector[0], array["end"]), "drain": (x, array["end"])}
-    for bottom in array["bottoms"]:
+                         lambda r, i: i % 4 in (0, 3), lambda r, i: ("vss", "mid", "drain", "mid")[i % 4], bars,
+                         local={"mid"}, strip=POWER_STRIP_W, mirror=True)
+    bottoms, collector, inside, outside = array["bottoms"], array["collector"], array["inside"], array["outside"]
+    reach = {"vss": (x + (SD - POWER_STRIP_W) / 2, outside[2]), "mid": (collector[0], array["end"]), "drain": (x, array["end"])}
+    for bottom in bottoms:
         for net, low, high in bars:
             rect("met2", reach[net][0], bottom + low, reach[net][1], bottom + high)
-        cuts("via1", inside[2] + 0.1, bottom + bars[0][1] + 0.1, outside[2] - 0.1, bottom + bars[0][2] - 0.1)
-    mid = [bottom + (bars[1][1] + bars[1][2]) / 2 for bottom in array["bottoms"]]
+    # the ring is tied to the source bars at its east side only and carries no return current
+    for bottom in bottoms:
+        cuts("via1", inside[2] + 0.1, bottom + source[1] + 0.1, outside[2] - 0.1, bottom + source[2] - 0.1)
+    mid = [bottom + (bars[1][1] + bars[1][2]) / 2 for bottom in bottoms]
     rect("met2", collector[0], mid[0] - 0.5, collector[1], mid[-1] + 0.5)
 
-    # drain straps up to the drain bus
-    drain_low = array["bottoms"][0] + bars[2][1]
-    drain_bus = outside[3] + 2.0
-    span = array["end"] - x
-    count = int(span / DRAIN_STRAP_PITCH) + 1
-    first = x + (span - (count - 1) * DRAIN_STRAP_PITCH - DRAIN_STRAP_W) / 2
-    for k in range(count):
-        left = first + k * DRAIN_STRAP_PITCH
-        rect("met3", left, drain_low, left + DRAIN_STRAP_W, drain_bus)
-        for bottom in array["bottoms"]:
-            cuts("via2", left + 0.1, bottom + bars[2][1] + 0.1, left + DRAIN_STRAP_W - 0.1, bottom + bars[2][2] - 0.1)
-    rect("met3", x, drain_bus, array["end"], drain_bus + DRAIN_BUS_W)
-    label("met3", "drain", (x + array["end"]) / 2, drain_bus + DRAIN_BUS_W / 2)
+    # drain bus above the ring, source bus below it, each pinned at both ends and at the centre
+    # each bus is sized for half the stage current toward either end, so both ends or the centre must be connected
+    north = (outside[0] - POWER_BUS_OVERHANG, outside[3] + POWER_BUS_GAP,
+             outside[2] + POWER_BUS_OVERHANG, outside[3] + POWER_BUS_GAP + POWER_BUS_W)
+    south = (north[0], outside[1] - POWER_BUS_GAP - POWER_BUS_W, north[2], outside[1] - POWER_BUS_GAP)
+    for bus, net in ((north, "drain"), (south, "vss")):
+        stack(*bus, "met3", "met4")
+        centre = (bus[1] + bus[3]) / 2
+        for place in (bus[0] + POWER_BUS_OVERHANG / 2, (bus[0] + bus[2]) / 2, bus[2] - POWER_BUS_OVERHANG / 2):
+            label("met4", net, place, centre)
 
-    # cascode gate down to the vdd trunk, gate out through the top of the ring
-    stub(array["inner_bus"], trunk[0], strap_band(array["bottoms"][0], CASCODE_W, -1))
-    gate_top = outside[3] + 2.0
-    stub(array["outer_bus"], gate_top, strap_band(array["bottoms"][-1], CASCODE_W, 1, outer=True))
-    label("met2", "gate", (array["outer_bus"][0] + array["outer_bus"][2]) / 2, gate_top - 0.5)
-    label("met1", "vss", inside[0] - RING_W / 2, (inside[1] + inside[3]) / 2)
-    array["top"] = drain_bus + DRAIN_BUS_W
+    # source and drain straps alternate, each ending at the edge of its bus
+    span = array["end"] - x
+    count = int((span - POWER_STRAP_W) / POWER_STRAP_PITCH + 1e-6) + 1
+    first = x + (span - (count - 1) * POWER_STRAP_PITCH - POWER_STRAP_W) / 2
+    lefts = [first + k * POWER_STRAP_PITCH for k in range(count)]
+    for left in lefts[0::2]:
+        stack(left, south[3], left + POWER_STRAP_W, bottoms[-1] + source[2], "met3", "met4")
+        for bottom in bottoms:
+            cuts("via2", left + 0.1, bottom + source[1] + 0.1, left + POWER_STRAP_W - 0.1, bottom + source[2] - 0.1)
+    for left in lefts[1::2]:
+        stack(left, bottoms[0] + drain[1], left + POWER_STRAP_W, north[1], "met3", "met4")
+        for bottom in bottoms:
+            cuts("via2", left + 0.1, bottom + drain[1] + 0.1, left + POWER_STRAP_W - 0.1, bottom + drain[2] - 0.1)
+
+    # gate out under the source bus, cascode gate down to the vdd trunk
+    gate_end = south[1] - 2.0
+    stub(array["outer_bus"], gate_end, strap_band(bottoms[0], CASCODE_W, -1, outer=True))
+    label("met2", "gate", (array["outer_bus"][0] + array["outer_bus"][2]) / 2, gate_end + 0.5)
+    stub(array["inner_bus"], trunk[0], strap_band(bottoms[0], CASCODE_W, -1))
+    array["top"] = north[3]
     return array
 
 
