@@ -1,13 +1,23 @@
-"""Merge the parallel MOS fingers of an extracted netlist into multi-finger instances.
+"""Merge the parallel MOS fingers of an extracted netlist into multiplied instances.
 
     python3 layout/merge_fingers.py EXTRACTED.spice MERGED.spice
 
 Magic writes one device a finger, so the drawn core's 608 fingers would be
-simulated as 608 BSIM4 instances. Fingers with the same terminals (source and
-drain in either order), model, width and length become one instance with nf set,
-w summed and the junction areas and perimeters summed. An instance holds at most
-MAX_FINGERS fingers, because the kit's model bins cap the total width of one
-instance. Every other line, parasitic capacitors included, is kept as it is.
+simulated as 608 BSIM4 instances. Fingers of the g5v0d10v5 nfet or pfet with
+the same terminals (source and drain in either order), model, width and length
+form a group. Each group becomes one instance with the width and length of a
+single finger and with m and mult both set to its number of fingers. ngspice
+multiplies the instance by m, and through mult the kit's model sizes its
+mismatch to the area of all the fingers. The instance's ad, as, pd and ps are
+the means over its fingers, after each finger has been turned so that the net
+whose name sorts first is its drain. A group of more than MAX_FINGERS fingers is split into
+instances of at most MAX_FINGERS.
+
+Every other line, parasitic capacitors included, is kept as it is, and the
+merged instances are written at the end, before the .ends line. A netlist with
+continuation lines, no MOS finger or no .ends line is refused, as is a finger
+that already has nf, m or mult, lacks w or l, or has a field other than a name
+and a number.
 """
 
 import re
