@@ -40,6 +40,8 @@ def rf_figures(data):
         "pae_pct": rf.pae_pct(window.pout_w, pdc),
         "h2_dbc": rf.harmonic_dbc(time, vout, frequency, window, 2),
         "h3_dbc": rf.harmonic_dbc(time, vout, frequency, window, 3),
+        "drain_h2_dbc": rf.harmonic_dbc(time, column(data, "vdrain"), frequency, window, 2),
+        "drain_h3_dbc": rf.harmonic_dbc(time, column(data, "vdrain"), frequency, window, 3),
         "pdc_mw": pdc * 1e3,
         "settled_ns": window.stop * 1e9,
         "driver_in_dc_v": rf.mean_over(time, column(data, "vdin"), window.start, window.stop),

@@ -1,19 +1,22 @@
-* class-f filter at the drain: 2nd-harmonic trap, 3rd-harmonic tank, dc block
+* class-f filter at the drain: 2nd-harmonic trap, 3rd-harmonic open, dc block
 .subckt harmonic_filter drain n1 vdd vss
 
-* drain feed; 4 nh, because the coil's series loss also drops the supply
-xld drain vdd coil l=4n
+* drain feed; at f0 it resonates the drain capacitance and the trap, which is capacitive there
+xld drain vdd coil l=2.59n
 
-* series trap to vss at 4.88 ghz; 3.3 nh so it loads the drain lightly at f0
-xl2 drain t2 coil l=3.3n
-xc2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=12.55 l=12.55
+* series trap to vss, a short at 4.88 ghz
+* above resonance the trap is inductive, and with ld it opens the 1.2 pf drain at 7.32 ghz
+* its slope sets how far the mim corners move the short (about 4 ohm at +-12% capacitance)
+xl2 drain t2 coil l=0.83n
+xc2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=25.53 l=25.53
 
-* parallel tank in the series path, open at 7.32 ghz
-xl3 drain t3 coil l=1.75n
-xc3 drain t3 sky130_fd_pr__cap_mim_m3_1 w=11.46 l=11.46
+* parallel tank in the series path, 7.7 ghz at tt and 7.3 ghz with high mim capacitance,
+* so the tuner does not load the open at any corner
+xl3 drain t3 coil l=1.99n
+xc3 drain t3 sky130_fd_pr__cap_mim_m3_1 w=10.22 l=10.22
 
-* series dc block, 14 pf
-xcs t3 n1 sky130_fd_pr__cap_mim_m3_1 w=83.5 l=83.5
+* series dc block, 15.6 pf; with the tank it puts the drain near 21 ohm at f0
+xcs t3 n1 sky130_fd_pr__cap_mim_m3_1 w=88.17 l=88.17
 
 * wire loads (estimates)
 cw_t2 t2 vss 10f

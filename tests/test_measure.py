@@ -205,6 +205,28 @@ class InputTest(unittest.TestCase):
             self.assertAlmostEqual(float(figures["pout_dbm"]), 16.02, delta=0.02)
             self.assertAlmostEqual(float(figures["t_wake_ns"]), 40.0, delta=0.5)
 
+    def test_drain_harmonics_come_from_the_drain(self):
+        with tempfile.TemporaryDirectory() as folder:
+            time = grid(80e-9)
+            phase = 2 * math.pi * F0 * time
+            ones = np.ones_like(time)
+            # a class-f drain: dc, a flat top from its 3rd harmonic and a small 2nd; the output is clean
+            vdrain = 3.3 + 3.0 * np.sin(phase) + 0.3 * np.sin(2 * phase) - 0.6 * np.sin(3 * phase)
+            columns = {
+                "time": time, "vout": 2.0 * np.sin(phase), "iload": 0.04 * np.sin(phase),
+                "vdin": 1.5 * ones, "vdrain": vdrain, "idrain": -0.1 * np.sin(phase),
+                "vmid": ones, "vgate": ones, "vsupply": 3.3 * ones, "vx1": ones, "vg1": ones,
+                "vx2": ones, "vg2": ones, "psup": 0.2 * ones, "freq_hz": F0 * ones,
+            }
+            write_wrdata(os.path.join(folder, "awake.dat"), columns)
+            result = subprocess.run([sys.executable, "-m", "measure", "rf", folder],
+                                    cwd=ROOT, capture_output=True, text=True)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+            self.assertAlmostEqual(float(figures["drain_h2_dbc"]), -20.0, delta=0.1)
+            self.assertAlmostEqual(float(figures["drain_h3_dbc"]), -13.98, delta=0.1)
+            self.assertLess(float(figures["h3_dbc"]), -60.0)
+
 
 if __name__ == "__main__":
     unittest.main()
