@@ -37,11 +37,12 @@ sim: rtl layout
 branch: layout
 	signoff sim $(CONFIG) branch --corner $(CORNER)
 
-# datasheet plots and tables from the last whole sign-off run, named by RUN
+# datasheet plots and tables from one whole sign-off run, named by RUN, in RUN_DIR
+RUN_DIR ?= build/signoff/pa
 plots:
 	@test -n "$(RUN)" || { echo "make plots needs RUN, the name of the sign-off run"; exit 1; }
-	$(PYTHON) doc/plots.py build/signoff/pa/spec
-	$(PYTHON) doc/tables.py build/signoff/pa "$(RUN)"
+	$(PYTHON) doc/plots.py $(RUN_DIR)/spec "$(RUN)"
+	$(PYTHON) doc/tables.py $(RUN_DIR) "$(RUN)"
 
 clean:
 	rm -rf build

@@ -17,7 +17,7 @@ $(LAYOUT_GDS): layout/pa_core.py
 	mv $@.tmp.gds $@
 
 $(LAYOUT_PNG): $(LAYOUT_GDS) layout/render.py
-	$(PYTHON_EXE) layout/render.py $(LAYOUT_GDS) $@
+	$(PYTHON_EXE) layout/render.py $(LAYOUT_GDS) $@ layout/pa_core.py
 
 $(LAYOUT_EXTRACTED): $(LAYOUT_GDS) spice/pa_core.spice signoff/pa_core.toml
 	signoff extract signoff/pa_core.toml pa_core
