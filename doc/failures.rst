@@ -110,3 +110,19 @@ Sign-off run time
 -----------------
 
 With the model, agree, load150, logic and flow benches the whole sign-off took 33 minutes on 8 cores in the working tree, against the 30-minute aim of CI. signoff starts the runs of the locked rows first and those of the project's own rows after them, so the end-code wake-up run (row wakeup_end_codes, 11.5 minutes under load) started only at 19.2 minutes, when the four locked wake-up runs, themselves 16 to 19 minutes long with every core busy, had finished. The awake runs (rf, stress, agree, load150) and the model's chain runs were cut from 90 and 60 ns to 52 ns, because every run settles at the first pair of windows after 40 ns to 0.004 dB (chain 0.009 dB) against 0.05 dB. The model's chain points now share one ngspice process, both branches run in one transient, and the drain model is fitted to seven points instead of nine (0.19, 0.17 and 0.22 dB rms against the recorded grids). With these changes the CI run on a clean clone of commit c80cc7d still took 32.9 minutes. A step limit of 16 ps for the end-code run gave a wake time of 133.197 ns, the same as at 8 ps, but the run still took 9.2 minutes, which suggests that ngspice's own error control sets the step there, so it was not kept. Running the core's configuration on two cores left the CI run at 33.8 minutes (commit 90ca79f). A scratch configuration showed that signoff takes the rows of included files in their order, but with the two longest project rows (the end-code wake-up and the sleep current at every corner) included ahead of the locked file, the CI run still began with the locked rows' runs, so that change was taken back. The run time stays over its aim (35.8 minutes for commit 3a646fd).
+
+No 3rd-harmonic open at the drain
+---------------------------------
+
+The first filter fed the drain through a 4 nH choke and shorted 2f0 with a 3.3 nH trap, and took its 3rd-harmonic behaviour from the parallel tank in the series path. The choke and the trap are both inductive at 7.32 GHz, and the cascode's output capacitance sits across them, so the intrinsic drain saw 28 to 32 ohm at 3f0 against 18 to 20 ohm at f0 (drain impedance bench on the core as first drawn). The low H3 at rfout came from the series tank alone, and no bench looked at the drain until then. The trap's 3.3 nH also moved its short with the MIM corner to 5 to 18 ohm. The trap (0.83 nH, 1.32 pF) and a 2.59 nH choke now resonate the drain capacitance at 3f0, which gives 125 to 202 ohm there at every corner, and the drain impedance bench holds both harmonics as rows (Harmonic filter).
+
+Source return through the tap ring
+----------------------------------
+
+The first drawing of the cascode returned the source current through its substrate ring. The four source bars reached the east side of the 0.6 um met1 ring through 28 via1 cuts, and the vss pin sat on the west side, so the whole stage current went round the ring. At ff_hot (85 mA) that is 3.0 mA a cut against 0.29 mA, and up to 72 mA/um in the ring against 2.8 mA/um, the tech LEF figures at 90 C. The ring also put about 13 ohm in the common source, 0.77 V at ss_hot. The extraction is capacitance only, so no bench showed it. Alternating source and drain straps of met3 and met4 now carry the current to a vss bus below the array and a drain bus above it. Both buses pass the ring at each end and are pinned at both ends and at the centre. The ring is tied to the source bars at one side only and carries no return current (datasheet, Power path).
+
+Tables relabelled instead of regenerated
+----------------------------------------
+
+The datasheet's tables were generated from the CI run of commit c80cc7d, and a later change rewrote their first line to name the CI run of commit 3a646fd without generating them again. The plots had been drawn before that run existed, and ``make plots`` passed the run's name to doc/tables.py only. A relabelled table states figures of one run under the name of another. doc/plots.py now writes the run's name into each PNG's metadata, ``make plots`` passes RUN to both generators, the datasheet's captions name the same run, and no document says that a figure is unchanged between runs unless their records were compared.
+
