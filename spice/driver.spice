@@ -1,8 +1,14 @@
 * class-ab inverter driver, self-biased at mid-rail
 .subckt driver din dout en enb vdd vss
 
-* header switch, under 3 ohm on so the inverter keeps its swing
+* header switch, 16 to 24 ohm on at 5 ma (24 ohm at ss_hot), so it is bypassed below
 xmh vtop enb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=120 as=126 pd=424 ps=445
+
+* vtop decap, 2 x 15 pf, 2.2 ohm at f0
+* the inverter takes its rf current from the mim, not through the header; a wider header
+* would also do it but adds sleep leakage, which a mim does not
+xcd1 vtop vss sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
+xcd2 vtop vss sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
 
 * inverter; pmos about 2.5 times the nmos for a mid-rail trip point
 * sized so the gate tank swings the power devices to their knee at ss_hot; half this width left the stage drive-limited there
