@@ -2,6 +2,8 @@ bias generator start-up from an enable edge and from a supply ramp, and its slee
 .include ../spice/bias.spice
 .include ../spice/coil.spice
 .include ../spice/decap.spice
+.include ../spice/interstage.spice
+.include ../spice/pa_core.spice
 
 * case a: steady supply with the macro's vdd decap, enable at 20 ns, power-down at 1400 ns
 vsup_a sup_a 0 {vdd}
@@ -22,19 +24,14 @@ vm2_a buf2_a ib2_a 0
 xref2_a buf2_a buf2_a vdd_a vdd_a sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmir2_a vdd_a buf2_a vdd_a vdd_a sky130_fd_pr__pfet_g5v0d10v5 w=16.4 l=1 ad=4.756 as=4.756 pd=33.38 ps=33.38
 
-* interstage: vg decap, gate coil, coupling mim held by the driver's off switch
-xcv1_a vg_a 0 sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
-xcv2_a vg_a 0 sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
-xlg_a vg_a gate_a coil l=1.7n
-xcc_a dout_a gate_a sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+* interstage, its coupling mim held by the driver's off switch
+xinter_a dout_a gate_a vg_a 0 interstage
 xmo_a dout_a vdd_a 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
-* power stage as in pa_core, cascode gate and drain on a steady supply of their own
+* power stage, with its cascode gate, drain, varactor gates and controls on a steady supply of their own
+* the branch ports sit at vss, where the output load holds them, because no rf runs here
 vdrain_a drain_a 0 {vdd}
-xm1a_a mid_a gate_a 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=750 l=0.5 nf=100 ad=225 as=230 pd=810 ps=826
-xm1b_a mid_a gate_a 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=750 l=0.5 nf=100 ad=225 as=230 pd=810 ps=826
-xm2a_a drain_a drain_a mid_a 0 sky130_fd_pr__nfet_g5v0d10v5 w=750 l=0.5 nf=100 ad=225 as=230 pd=810 ps=826
-xm2b_a drain_a drain_a mid_a 0 sky130_fd_pr__nfet_g5v0d10v5 w=750 l=0.5 nf=100 ad=225 as=230 pd=810 ps=826
+xcore_a gate_a drain_a 0 0 drain_a drain_a drain_a 0 pa_core
 
 * case b: supply ramp from 0 to vdd in 1 us, enable following the supply
 vsup_b sup_b 0 pwl(0 0 10n 0 1010n {vdd})
@@ -53,29 +50,21 @@ vm2_b buf2_b ib2_b 0
 xref2_b buf2_b buf2_b vdd_b vdd_b sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmir2_b vdd_b buf2_b vdd_b vdd_b sky130_fd_pr__pfet_g5v0d10v5 w=16.4 l=1 ad=4.756 as=4.756 pd=33.38 ps=33.38
 
-xcv1_b vg_b 0 sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
-xcv2_b vg_b 0 sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
-xlg_b vg_b gate_b coil l=1.7n
-xcc_b dout_b gate_b sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xinter_b dout_b gate_b vg_b 0 interstage
 xmo_b dout_b vdd_b 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
 vdrain_b drain_b 0 {vdd}
-xm1a_b mid_b gate_b 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=750 l=0.5 nf=100 ad=225 as=230 pd=810 ps=826
-xm1b_b mid_b gate_b 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=750 l=0.5 nf=100 ad=225 as=230 pd=810 ps=826
-xm2a_b drain_b drain_b mid_b 0 sky130_fd_pr__nfet_g5v0d10v5 w=750 l=0.5 nf=100 ad=225 as=230 pd=810 ps=826
-xm2b_b drain_b drain_b mid_b 0 sky130_fd_pr__nfet_g5v0d10v5 w=750 l=0.5 nf=100 ad=225 as=230 pd=810 ps=826
+xcore_b gate_b drain_b 0 0 drain_b drain_b drain_b 0 pa_core
 
 * wire loads of the macro (estimates)
 cw_ib1_a ib1_a 0 20f
 cw_ib2_a ib2_a 0 20f
 cw_vg_a vg_a 0 40f
-cw_gate_a gate_a 0 100f
-cw_mid_a mid_a 0 60f
+cw_gate_a gate_a 0 40f
 cw_ib1_b ib1_b 0 20f
 cw_ib2_b ib2_b 0 20f
 cw_vg_b vg_b 0 40f
-cw_gate_b gate_b 0 100f
-cw_mid_b mid_b 0 60f
+cw_gate_b gate_b 0 40f
 
 .control
 set num_threads=1
