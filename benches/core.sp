@@ -28,8 +28,8 @@ xinter dout gate vg 0 interstage
 xbias en enb vg ib1 ib2 vdd 0 bias
 
 * control references at code (1, 0)
-* strings of the dac's own unit stand in for the dac at a fixed code, because the buffer input draws
-* no current; 7/19 of vdd lies 3 mV under tap 1 at 3.3 v (a twentieth of a step) and 7/20 is tap 0
+* strings of the dac's own unit stand in for the dac at a fixed code, because the buffer input draws no current
+* 7/20 of vdd is tap 0, and 7/19 lies 3 mv under tap 1 at 3.3 v, a twentieth of a step
 xr1b1 r1b1 0 0 sky130_fd_pr__res_high_po w=1 l=1
 xr1b2 r1b2 r1b1 0 sky130_fd_pr__res_high_po w=1 l=1
 xr1b3 r1b3 r1b2 0 sky130_fd_pr__res_high_po w=1 l=1
