@@ -43,6 +43,7 @@ plots:
 	@test -n "$(RUN)" || { echo "make plots needs RUN, the name of the sign-off run"; exit 1; }
 	$(PYTHON) doc/plots.py $(RUN_DIR)/spec "$(RUN)"
 	$(PYTHON) doc/tables.py $(RUN_DIR) "$(RUN)"
+	$(PYTHON_EXE) layout/power_path.py $(RUN_DIR) "$(RUN)"
 
 clean:
 	rm -rf build
