@@ -60,7 +60,7 @@ Plots, drawn by doc/plots.py and tables by doc/tables.py (`make plots RUN="..."`
 
 ## Output-power margin
 
-The margin at ss_hot was set from the parasitics that the drawn core adds. They were counted on the chain at ss_hot and 2.44 GHz with the first-cut code (26, 26), by removing groups of the extracted capacitors from the merged netlist (chain deck with the extracted core, Lg 1.7 nH). Without any of them the chain delivers 17.56 dBm, and with all of them 17.13 dBm.
+The margin at ss_hot was set from the parasitics that the first drawing of the core added. They were counted on the chain at ss_hot and 2.44 GHz with the first-cut code (26, 26), by removing groups of the extracted capacitors from the merged netlist (chain deck with the extracted core, Lg 1.7 nH). Without any of them the chain delivers 17.56 dBm, and with all of them 17.13 dBm.
 
 | Parasitic | Loss at ss_hot (dB) |
 |---|---|
@@ -69,24 +69,27 @@ The margin at ss_hot was set from the parasitics that the drawn core adds. They 
 | MIM bottom plates and branch wiring (x1, x2, n1, n2) | 0.07 |
 | all together | 0.43, and 0.28 once Lg is retuned |
 
-The target for the schematic at ss_hot is therefore 16 + 0.43 + 0.5 = 16.93 dBm at the band edges. The power stage was made to saturate at every corner to reach it: the driver is twice as wide and the vg replica runs at twice the current density, which lifted the schematic's worst figure at ss_hot from 16.01 to 16.65 dBm with the first-cut code (run ``signoff sim signoff/pa.toml rf --corner ss_hot`` before the core was drawn), still 0.28 dB short of the target. The schematic's multi-finger devices are modelled in the kit's wide-device bin, however, and the drawn core, simulated finger for finger, delivered 17.05 dBm there with the same code. At the 50 ohm code (1, 0) that the harmonic rule of the tuner leaves, the drawn core delivers 16.21 dBm at ss_hot, 0.21 dB over the specification and short of the 16.5 dBm budget (signoff/pending, tuner_code_rule).
+The target for the schematic at ss_hot is therefore 16 + 0.43 + 0.5 = 16.93 dBm at the band edges. The power stage was made to saturate at every corner to reach it: the driver is twice as wide and the vg replica runs at twice the current density, which lifted the schematic's worst figure at ss_hot from 16.01 to 16.65 dBm with the first-cut code (run ``signoff sim signoff/pa.toml rf --corner ss_hot`` before the core was drawn), still 0.28 dB short of the target. The schematic's multi-finger devices are modelled in the kit's wide-device bin, however, and the drawn core, simulated finger for finger, delivered 17.05 dBm there with the same code. At the 50 ohm code (1, 0) that the harmonic rule of the tuner leaves, that drawing delivered 16.21 dBm at ss_hot, short of the 16.5 dBm budget.
+
+The power path was then redrawn for its current (datasheet, Power path), which raised the extracted capacitance on the drain from 438 to 605 fF and on the gate from 418 to 436 fF and cost 0.06 dB at the upper band edge at ss_hot (16.15 dBm). The class-F filter lifted the lowest output over the band at ss_hot to 16.82 dBm, and the decap on the driver's supply header to 16.94 dBm (runs ``signoff sim signoff/pa.toml rf --corner ss_hot`` on the circuits of commits 5ad84b2 and 65c7702), above the 16.5 dBm budget (doc/filter.rst).
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| pa_core | spice/pa_core.spice, layout/pa_core.py | cascode pair (2 x 1.5 mm), both tuner branches; drawn and extracted |
-| driver | spice/driver.spice | class-AB inverter with feedback resistor and power-down |
+| pa_core | spice/pa_core.spice, layout/pa_core.py, layout/power_path.py | cascode pair (2 x 1.5 mm), both tuner branches; drawn and extracted, with the power path's current densities |
+| driver | spice/driver.spice | class-AB inverter with feedback resistor, power-down header and its decap |
 | bias | spice/bias.spice | constant-gm reference with start-up, vg replica with boost, buffer bias |
 | dac | spice/dac.spice | 32-tap resistor string with switch tree |
 | dac_buffer | spice/dac_buffer.spice | rail-to-rail follower with output decap |
 | level_shift | spice/level_shift.spice | vccd to vdd shifter that resolves off without vccd |
-| input_match, interstage, harmonic_filter, decap, coil | spice/ | passive networks |
+| harmonic_filter | spice/harmonic_filter.spice | 2nd-harmonic trap and 3rd-harmonic open at the intrinsic drain, dc block (doc/filter.rst) |
+| input_match, interstage, decap, coil | spice/ | passive networks |
 | pa_top | spice/pa_top.spice | the macro |
 | wake_seq | rtl/wake_seq.sv, benches/logic/, flow/ | wake-up sequencer, its logic bench and its OpenROAD flow |
 | model | model/ | Python model from block simulations: drain model, branches, DACs, tuner |
 
-pa_core is drawn by layout/pa_core.py with klayout.db, every size a constant at the top of the script (doc/layout_pa_core.png). The cascode pair is drawn as four rows of finger stacks (source, gate of m1, mid, gate of m2, drain), 100 gates a row, with a p-tap ring and tap strips between the rows, and the outer and inner devices of each varactor pair alternate finger by finger. The core is 387 x 135 um. Magic extracts it with capacitance only, one device a finger, and layout/merge_fingers.py joins each group of parallel fingers into one instance with m and mult, which every bench of signoff/pa.toml then simulates. The tuner, its branch tables, the load-pulls and the coverage estimate are described in doc/tuner.rst, the crossing runs and the model check in doc/corners.rst, design failures in doc/failures.rst, and the design review table in doc/design_review.rst.
+pa_core is drawn by layout/pa_core.py with klayout.db, every size a constant at the top of the script (doc/layout_pa_core.png). The cascode pair is drawn as four rows of finger stacks (source, gate of m1, mid, gate of m2, drain), 100 gates a row, inside a p-tap ring with tap strips between the rows. Alternating source and drain straps of met3 and met4 carry the source current down to a 12 um vss bus below the array and the drain current up to a 12 um drain bus above it, each pinned at both ends and at its centre, and the gate leaves at the west end below the vss bus. The extraction is capacitance only, so layout/power_path.py computes the current density and IR drop of every bus, strap and via array of the power path from the drawing and the rf bench's drain current (datasheet, Power path). The outer and inner devices of each varactor pair alternate finger by finger. The core is 390 x 148 um. Magic extracts it with capacitance only, one device a finger, and layout/merge_fingers.py joins each group of parallel fingers into one instance with m and mult, which every bench of signoff/pa.toml then simulates. The harmonic filter and its drain impedance are described in doc/filter.rst, the tuner, its branch tables, the load-pulls and the coverage estimate in doc/tuner.rst, the crossing runs and the model check in doc/corners.rst, design failures in doc/failures.rst, and the design review table in doc/design_review.rst.
 
 ## Ports
 
@@ -108,7 +111,9 @@ pa_core is drawn by layout/pa_core.py with klayout.db, every size a constant at 
 
 The project is judged by `signoff`, a tool the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-There are two configurations. signoff/pa_core.toml (kind analog) holds the drawn core to DRC in KLayout and Magic, to LVS against spice/pa_core.spice and to its own row (core_drain_power, the core driven through real source and load impedances), and plants a layout fault (a via missing under one row of drain straps) that LVS must catch. signoff/pa.toml (kind models) holds every row of the specification and the project's own rows, simulating the extracted core in every bench. Its planted faults are a circuit fault in the bias block (a boost device left at its old length), caught by the vg settling row; a circuit fault that moves the model (the coupling MIM between driver and gate entered at a tenth of its side), caught by the model's 50 ohm row at tt; and a logic fault (drv_en decoded one state early), caught by the logic bench.
+There are two configurations. signoff/pa_core.toml (kind analog) holds the drawn core to DRC in KLayout and Magic, to LVS against spice/pa_core.spice and to its own row (core_drain_power, the core driven from the 50 ohm source through the input match, driver and interstage and loaded by the filter and tuner at the 50 ohm code), and plants a layout fault (a via missing under one row of drain straps) that LVS must catch. signoff/pa.toml (kind models) holds every row of the specification and the project's own rows, simulating the extracted core in every bench. Its planted faults are a circuit fault in the bias block (a boost device left at its old length), caught by the vg settling row; a circuit fault that moves the model (the coupling MIM between driver and gate entered at a tenth of its side), caught by the model's 50 ohm row at tt; and a logic fault (drv_en decoded one state early), caught by the logic bench.
+
+Among the project's own rows, drain_z2 and drain_z3 hold the 2nd-harmonic short and the 3rd-harmonic open at the intrinsic drain. Their bench (benches/drain_z.sp) drives an AC current into the drain of the whole macro, awake and quiescent at the 50 ohm code, and prints the impedance at f, 2f and 3f of 2.44 GHz and of both band edges.
 
 Besides the ngspice decks, signoff/pa.toml runs five command benches:
 
