@@ -157,4 +157,4 @@ The largest gate voltage (4.82 V, outer varactor of branch 2 at code 0 into 150 
 Model check
 -----------
 
-The kit's ngspice set-up turns the model parameter check off (ng_nomodcheck), and signoff runs that way. The rf bench at ss_hot (every transistor block of the macro, the extracted core included) and the sleep bench at ff_hot (with the sequencer as kit cells) were run once more with a .spiceinit that leaves ng_nomodcheck out. Neither run reports a parameter error. At ff_hot the check warns of a negative Eta0 in four bins of the kit at 105 C: nshort_model.40 and .48 (the 1.8 V devices of the sequencer cells) and phv_model.18 and .25 (the bias block's xmp1, xmp2 and xmp6, at l = 1 um). These are warnings of the kit's own temperature scaling, and no bin of the macro now has a negative Pclm. xmp3 and xmp4 of the bias block were moved from l = 0.5 um to 0.7 um, and xmc2 from 5 um to 10 um fingers, out of the bins whose own Pclm is negative.
+The kit's ngspice set-up turns the model parameter check off (ng_nomodcheck), and signoff runs that way. The rf bench at ss_hot (every transistor block of the macro, the extracted core included) and the sleep bench at ff_hot (with the sequencer as kit cells) were run once more with a .spiceinit that leaves ng_nomodcheck out. Neither run reports a parameter error. At ff_hot the check warns of a negative Eta0 in four bins of the kit at 105 C: nshort_model.40 and .48 (the 1.8 V devices of the sequencer cells) and phv_model.18 and .25 (the bias block's xmp1, xmp2 and xmp6, at l = 1 um). These are warnings of the kit's own temperature scaling. xmp3 and xmp4 of the bias block were moved from l = 0.5 um to 0.7 um, and xmc2 from 5 um to 10 um fingers, out of the bins whose own Pclm is negative. That reading missed one device: a later run of the whole macro (the drain impedance deck) with a .spiceinit that leaves ng_nomodcheck out stops at every corner with "Pclm = -0.576 is not positive" on xmn2 of the bias block (w = 20 um, l = 0.5 um), which falls in the kit's bin nhv_model.14. The device has not been moved, and the item stands in signoff/pending (bias_model_bin).
