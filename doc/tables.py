@@ -97,16 +97,20 @@ def signoff_table(report, run):
     return "\n".join(lines) + "\n"
 
 
-def model_records(folder):
+def corner_records(folder, bench, name, read):
     records = {}
     for corner in CORNERS:
-        path = os.path.join(folder, "spec", "model", corner, "model.json")
+        path = os.path.join(folder, "spec", bench, corner, name)
         try:
             with open(path) as handle:
-                records[corner] = json.load(handle)
+                records[corner] = read(handle, path)
         except OSError as error:
             raise TableError(f"cannot read {path}: {error.strerror}") from None
     return records
+
+
+def model_records(folder):
+    return corner_records(folder, "model", "model.json", lambda handle, path: json.load(handle))
 
 
 def tuned_table(records, run):
@@ -158,25 +162,20 @@ DRAIN_FIGURES = ("z1_re_ohm", "z1_im_ohm", "z2_ohm", "z3_ohm", "z2_ratio", "z3_r
 FIGURE_LINE = re.compile(r"^(?P<name>\w+) = (?P<value>[-+0-9.eE]+)$")
 
 
+def drain_figures(handle, path):
+    values = {}
+    for match in filter(None, (FIGURE_LINE.match(line.strip()) for line in handle)):
+        if match["name"] in values:
+            raise TableError(f"{path}: {match['name']} is printed twice")
+        values[match["name"]] = float(match["value"])
+    missing = [name for name in DRAIN_FIGURES if name not in values]
+    if missing:
+        raise TableError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
 def drain_records(folder):
-    records = {}
-    for corner in CORNERS:
-        path = os.path.join(folder, "spec", "drain_z", corner, "run.log")
-        try:
-            with open(path) as handle:
-                found = [FIGURE_LINE.match(line.strip()) for line in handle]
-        except OSError as error:
-            raise TableError(f"cannot read {path}: {error.strerror}") from None
-        values = {}
-        for match in filter(None, found):
-            if match["name"] in values:
-                raise TableError(f"{path}: {match['name']} is printed twice")
-            values[match["name"]] = float(match["value"])
-        missing = [name for name in DRAIN_FIGURES if name not in values]
-        if missing:
-            raise TableError(f"{path}: no {', '.join(missing)}")
-        records[corner] = values
-    return records
+    return corner_records(folder, "drain_z", "run.log", drain_figures)
 
 
 def drain_table(records, run):
