@@ -60,7 +60,7 @@ The rf bench on the extracted core at the 50 ohm code, with the first-cut filter
    ff_hot   19.36, 19.69   24.7, 26.9   336.8, 333.8   -22.4, -33.5    -15.8, -10.3    1.57, 1.78     19.23, 19.52
    =======  =============  ===========  =============  ==============  ==============  =============  =================
 
-The last column is the lowest output power over the band. The open adds 0.3 to 1.1 dB of output power and 2.1 to 4.1 points of PAE at every corner for 0.21 to 0.28 dB more filter and tuner loss, and the drain waveform now carries its 3rd harmonic and loses most of its 2nd. Over the band the output H3 rises from -66 to -43 dBc to -58 to -38 dBc (worst at ss_cold), within the -30 dBc budget. Against the budgets of the plan, the PAE at tt (30%), the output power at ss_hot (16.5 dBm at the band edges) and the supply power at tt (285 mW at 2.44 GHz) are met, and the PAE at ss_hot is 24.0% against 25%. The larger drain swing raises the peak drain-source voltage at ff_hot from 3.2 to 3.8 V, against 10.5 V.
+The last column is the lowest output power over the band. The open adds 0.3 to 1.1 dB of output power and 2.1 to 4.1 points of PAE at every corner for 0.21 to 0.28 dB more filter and tuner loss, and the drain waveform now carries its 3rd harmonic and loses most of its 2nd. Over the band the output H3 rises from -66 to -43 dBc to -58 to -38 dBc (worst at ss_cold), within the -30 dBc budget. Against the budgets of the plan, the PAE at tt (30%), the output power at ss_hot (16.5 dBm at the band edges) and the supply power at tt (285 mW at 2.44 GHz) are met, and the PAE at ss_hot is 24.0% against 25%. The larger drain swing raises the peak drain-source voltage at ff_hot from 3.2 to 3.8 V, against 10.5 V. The gate swing is unchanged (2.87 and 2.86 V peak to peak at tt, 2.45 and 2.43 V at ss_hot), so Lg and the interstage were not retuned.
 
 The 2nd-harmonic short at the MIM corners
 -----------------------------------------
