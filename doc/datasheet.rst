@@ -179,7 +179,7 @@ The model builds the macro at each corner from block simulations of that corner:
 
 .. include:: model_table.rst
 
-Against the whole macro on transistors at 50 ohm and 2.44 GHz the model without the channel term agrees within 0.44 dB at every corner (row agreement, 0.37, 0.23, 0.21 and 0.44 dB at tt, ss_cold, ss_hot and ff_hot). The channel term itself takes 1.64 dB off the 50 ohm figure at tt and at ss_hot. Against the recorded load-pull grids of 57 points on the class-F filter the drain models of ``make drain-check`` (circuit of commit 585e5f3) are within 0.14, 0.08 and 0.16 dB rms of the transistors at tt, ss_hot and ff_hot, and within 0.38 dB at every point (``python3 -m model.check``, tables drain_check_CORNER.csv in model/results). The supply power of the chain is modelled within 5 to 11 mW rms.
+Against the whole macro on transistors at 50 ohm and 2.44 GHz the model without the channel term agrees within 0.44 dB at every corner (row agreement, 0.37, 0.23, 0.21 and 0.44 dB at tt, ss_cold, ss_hot and ff_hot). The channel term itself takes 1.64 dB off the 50 ohm figure at tt and at ss_hot. Against the recorded load-pull grids of 57 points on the class-F filter the drain models of ``make drain-check`` (circuit of commit 61756d9) are within 0.18, 0.14 and 0.18 dB rms of the transistors at tt, ss_hot and ff_hot, and within 0.48 dB at every point (``python3 -m model.check``, tables drain_check_CORNER.csv in model/results). The supply power of the chain is modelled within 5 to 9 mW rms.
 
 Into 150 ohm at tt the model picks the code (31, 28), with which the whole macro on transistors delivers 18.49 dBm at 22.1 % PAE (stretch row pae_150). The model itself predicts 18.66 dBm and 23.3 %.
 

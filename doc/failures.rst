@@ -114,7 +114,7 @@ With the model, agree, load150, logic and flow benches the whole sign-off took 3
 No 3rd-harmonic open at the drain
 ---------------------------------
 
-The first filter fed the drain through a 4 nH choke and shorted 2f0 with a 3.3 nH trap, and took its 3rd-harmonic behaviour from the parallel tank in the series path. The choke and the trap are both inductive at 7.32 GHz, and the cascode's output capacitance sits across them, so the intrinsic drain saw 28 to 32 ohm at 3f0 against 18 to 20 ohm at f0 (drain impedance bench on the core as first drawn). The low H3 at rfout came from the series tank alone, and no bench looked at the drain until then. The trap's 3.3 nH also moved its short with the MIM corner to 5 to 18 ohm. The trap (0.83 nH, 1.32 pF) and a 2.59 nH choke now resonate the drain capacitance at 3f0, which gives 125 to 202 ohm there at every corner, and the drain impedance bench holds both harmonics as rows (Harmonic filter).
+The first filter fed the drain through a 4 nH choke and shorted 2f0 with a 3.3 nH trap, and took its 3rd-harmonic behaviour from the parallel tank in the series path. The choke and the trap are both inductive at 7.32 GHz, and the cascode's output capacitance sits across them, so the intrinsic drain saw 28 to 32 ohm at 3f0 against 18 to 20 ohm at f0 (drain impedance bench on the core as first drawn). The low H3 at rfout came from the series tank alone, and no bench looked at the drain until then. The trap's 3.3 nH also moved its short with the MIM corner to 5 to 18 ohm. The trap (0.91 nH, 1.18 pF) and a 1.96 nH choke now resonate the drain capacitance at 3f0, which gives 128 to 204 ohm there at every corner, and the drain impedance bench holds both harmonics as rows (Harmonic filter).
 
 Source return through the tap ring
 ----------------------------------

@@ -91,24 +91,24 @@ The 3rd harmonic of the branch current is -35 dBc or better only at the inversio
 Load-pull at n1
 ---------------
 
-The chain (input match, driver, interstage, power stage, filter and bias) is load-pulled at n1 with the branch RF ports grounded, on the extracted core, at 57 points of R from 6 to 90 ohm and X from -55 to +25 ohm, each a 52 ns transient. The tables are model/results/loadpull_C.csv, each naming its command, deck header and circuit hash. They were run on the class-F filter as ``make loadpull LOADPULL_CELLS=build/work/lp/cells_M.spice JOBS=3``, where cells_M.spice is the cells.spice of an rf run at tt on commit 8ff0e3f (the extracted core, the present filter and the driver with its supply decap). The drain figure is the fundamental power into the filter, because the drawn core's devices carry no schematic names.
+The chain (input match, driver, interstage, power stage, filter and bias) is load-pulled at n1 with the branch RF ports grounded, on the extracted core, at 57 points of R from 6 to 90 ohm and X from -55 to +25 ohm, each a 52 ns transient. The tables are model/results/loadpull_C.csv, each naming its command, deck header and circuit hash. They were run on the class-F filter as ``make loadpull LOADPULL_CELLS=build/work/lp/cells_G.spice JOBS=3``, where cells_G.spice is the cells.spice of an rf run at tt on the circuit of commit 61756d9 (the extracted core, the present filter and the driver with its supply decap). The drain figure is the fundamental power into the filter, because the drawn core's devices carry no schematic names.
 
 .. table:: Load-pull of the extracted chain
 
    ======  ==========  ================  =========  ========
    Corner  Peak (dBm)  Optimum (ohm)     PAE max    CPU
    ======  ==========  ================  =========  ========
-   tt      20.12       20 - j25          36.9 %     3.4 min
-   ss_hot  17.63       20 - j10          30.9 %     3.1 min
-   ff_hot  20.30       20 - j10          35.2 %     2.8 min
+   tt      20.47       20 - j25          40.0 %     2.7 min
+   ss_hot  17.98       27 - j10          33.8 %     2.6 min
+   ff_hot  20.66       27 - j25          37.5 %     2.9 min
    ======  ==========  ================  =========  ========
 
-Within 0.8 dB of the peak the plateau spans 10 to 35 ohm and -25 to -10 ohm at every corner (to 0 ohm at ff_hot). With the first-cut filter the peaks were 19.90, 17.74 and 20.25 dBm at 27 - j25, 35 - j25 and 27 - j10 ohm. The open moved the optimum at n1 to a lower resistance.
+Within 0.8 dB of the peak the plateau spans 15 to 45 ohm at every corner, and -25 to -10 ohm at tt (to 0 ohm at ss_hot, -40 to 0 ohm at ff_hot). With the first-cut filter the peaks were 19.90, 17.74 and 20.25 dBm at 27 - j25, 35 - j25 and 27 - j10 ohm.
 
 Estimate and the 50 ohm code
 ----------------------------
 
-The estimate is ``python3 -m model.tuner --loadpull model/results/loadpull_C.csv --branch BRANCH_CSV --vdd V --l0 2.5n``, with and without ``--channel``, where BRANCH_CSV is the branch.csv of the branch bench run by ``make loadpull`` for its header (build/work/model/branch_C). The 50 ohm code is one code for every corner: among the codes whose controls keep both branches at -35 dBc or better at every corner, the one with the smallest largest shortfall against each corner's best code at 50 ohm. On the branch tables only codes 0 and 1 of each branch meet the rule at every corner, and the code stays (1, 0). On the class-F filter the best code at 50 ohm at ss_hot is (12, 15) at 16.83 dBm without the channel term, so the rule costs 0.11 dB there, and (23, 31) at 16.42 dBm with it, against 14.75 dBm at (1, 0).
+The estimate is ``python3 -m model.tuner --loadpull model/results/loadpull_C.csv --branch BRANCH_CSV --vdd V --l0 2.5n``, with and without ``--channel``, where BRANCH_CSV is the branch.csv of the branch bench run by ``make loadpull`` for its header (build/work/model/branch_C). The 50 ohm code is one code for every corner: among the codes whose controls keep both branches at -35 dBc or better at every corner, the one with the smallest largest shortfall against each corner's best code at 50 ohm. On the branch tables only codes 0 and 1 of each branch meet the rule at every corner, and the code stays (1, 0). On the class-F filter the best code at 50 ohm at ss_hot is (23, 31) at 17.35 dBm without the channel term, so the rule costs 0.44 dB there, and (31, 31) at 17.13 dBm with it, against 15.04 dBm at (1, 0).
 
 .. table:: Estimate on the class-F filter, L0 = 2.5 nH, code (1, 0)
 
@@ -116,12 +116,14 @@ The estimate is ``python3 -m model.tuner --loadpull model/results/loadpull_C.csv
    Corner  Distance (dB)     Distance (dB)     50 ohm (dBm)     50 ohm (dBm)
            without channel   with channel      without channel  with channel
    ======  ================  ================  ===============  ===============
-   tt      1.08              0.32              19.18            17.23
-   ss_hot  1.58              0.66              16.72            14.75
-   ff_hot  1.26              0.60              19.48            17.90
+   tt      0.90              -0.12             19.40            17.48
+   ss_hot  0.86              -0.16             16.91            15.04
+   ff_hot  0.72              0.05              19.65            18.09
    ======  ================  ================  ===============  ===============
 
-With the first-cut filter the same estimate gave 0.77, 1.03 and 1.04 dB without the channel term and -0.20, -0.74 and 0.28 dB with it, and 16.26 and 14.38 dBm at 50 ohm at ss_hot. The open raises the 50 ohm figure by 0.3 to 0.5 dB at every corner, and the distance without the channel term grows by 0.2 to 0.55 dB, because the tuner was centred on the first cut's optimum at n1 and has not been re-centred. The largest shortfall now falls at 135 and 180 degrees (19 + j18 and 16.7 ohm), where the end codes of both branches run out. With the channel term the inversion end has a Q of only 4.5 to 6 (channel 4.6 to 9.7 ohm, gate 0.6 to 1.3 ohm), and the 50 ohm code loses about 2 dB in the tuner.
+With the first-cut filter the same estimate gave 0.77, 1.03 and 1.04 dB without the channel term and -0.20, -0.74 and 0.28 dB with it, and 16.26 and 14.38 dBm at 50 ohm at ss_hot. The open raises the 50 ohm figure by 0.46 to 0.65 dB at every corner, and the distance without the channel term falls at ss_hot and ff_hot. A negative distance means that every load of magnitude 0.5 gets more power from its best code than the 50 ohm code delivers. With the channel term the inversion end has a Q of only 4.5 to 5.9 (channel 3.5 to 4.6 ohm and gate 0.56 ohm for branch 1), and the 50 ohm code loses about 1.6 to 1.9 dB in the tuner.
+
+A filter that left the drain capacitive (21.2 - j2.8 ohm at tt) gave 1.08, 1.58 and 1.26 dB without the channel term on its own grids, and the model's distance at tt with the channel term rose to 1.05 dB, over the limit of tuned_load_mismatch. That is why the drain is set slightly inductive (Harmonic filter, Sizing).
 
 .. table:: Best code at each load, without the channel term
 
@@ -130,9 +132,9 @@ With the first-cut filter the same estimate gave 0.77, 1.03 and 1.04 dB without 
    =====  ============  ========  ========  ========
    0      150           (31, 31)  (31, 0)   (31, 31)
    45     69 + j65      (31, 8)   (31, 0)   (31, 8)
-   90     30 + j40      (19, 0)   (20, 0)   (27, 0)
-   135    19 + j18      (9, 0)    (9, 0)    (14, 0)
-   180    16.7          (0, 12)   (0, 0)    (0, 0)
+   90     30 + j40      (27, 0)   (31, 0)   (28, 0)
+   135    19 + j18      (13, 0)   (19, 0)   (19, 0)
+   180    16.7          (0, 3)    (6, 6)    (5, 1)
    225    19 - j18      (0, 31)   (0, 31)   (0, 31)
    270    30 - j40      (0, 31)   (0, 31)   (0, 31)
    315    69 - j65      (31, 31)  (31, 23)  (31, 31)
@@ -144,16 +146,16 @@ With the first-cut filter the same estimate gave 0.77, 1.03 and 1.04 dB without 
    Angle  Load (ohm)    tt        ss_hot    ff_hot
    =====  ============  ========  ========  ========
    0      150           (31, 31)  (31, 31)  (31, 31)
-   45     69 + j65      (25, 14)  (31, 11)  (31, 11)
-   90     30 + j40      (22, 12)  (31, 8)   (31, 9)
-   135    19 + j18      (18, 12)  (20, 8)   (20, 8)
-   180    16.7          (12, 31)  (11, 31)  (14, 31)
-   225    19 - j18      (11, 31)  (12, 31)  (11, 31)
-   270    30 - j40      (21, 31)  (22, 31)  (22, 31)
+   45     69 + j65      (31, 17)  (31, 13)  (31, 15)
+   90     30 + j40      (31, 13)  (31, 11)  (31, 13)
+   135    19 + j18      (19, 9)   (21, 8)   (21, 6)
+   180    16.7          (14, 31)  (17, 31)  (16, 31)
+   225    19 - j18      (12, 31)  (15, 31)  (12, 31)
+   270    30 - j40      (21, 31)  (24, 31)  (22, 31)
    315    69 - j65      (31, 31)  (31, 31)  (31, 31)
    =====  ============  ========  ========  ========
 
-Without the channel term the end codes serve most loads, and branch 1 at code 0 with branch 2 at code 31 covers 225 and 270 degrees at every corner. The sweep of the end codes over load angle in 1 degree steps was made on the first-cut filter and was not repeated.
+Without the channel term the end codes serve most loads, and branch 1 at code 0 with branch 2 at code 31 covers 225 and 270 degrees at every corner. The largest shortfall falls at 270 degrees at tt (0.90 dB) and at 135 and 180 degrees at ss_hot and ff_hot. The sweep of the end codes over load angle in 1 degree steps was made on the first-cut filter and was not repeated.
 
 Attempts
 --------
@@ -173,7 +175,7 @@ Each attempt changed spice/pa_core.spice and the layout script together, was ext
    2: l = 4 um        2.5   2.12 / 2.09  (1, 0)   0.74 / 0.72 / 1.14  -2.21 / -2.89 / -1.38  16.33 / 11.94
    3: 5 um fingers    2.0   1.86 / 1.84  (1, 0)   0.89 / 1.44 / 1.30  -0.53 / 0.02 / 0.16    15.78 / 14.33
    3: 5 um fingers    2.5   1.86 / 1.84  (1, 0)   0.76 / 1.23 / 0.95  -0.46 / -0.59 / 0.05   16.16 / 14.26
-   present, class F   2.5   1.97 / 1.95  (1, 0)   1.08 / 1.58 / 1.26  0.32 / 0.66 / 0.60     16.72 / 14.75
+   present, class F   2.5   1.97 / 1.95  (1, 0)   0.90 / 0.86 / 0.72  -0.12 / -0.16 / 0.05   16.91 / 15.04
    =================  ====  ===========  =======  ==================  =====================  =====================
 
 Attempt 1 kept the gate area at l = 1 um (twice the fingers), which cuts the channel resistance by four but lowers the ratio to about 1.75. Its null falls on one code at every corner, so the rule allows (24, 1), and the distance rises to 2.62 dB at ss_hot. Attempt 2 kept the gate area at l = 4 um (half the fingers). It gains ratio and the best distance without the channel term, but the channel Q at the inversion end falls to about 1.5, so the 50 ohm code loses 4.6 dB. Attempt 3 used 5 um fingers at twice the count. Q in depletion rises to 44 (branch 1) and 21 (branch 2), but the larger share of overlap and fringe capacitance lowers the ratio to 1.86 and the distance rises. Larger MIMs (4/3 and 3/2 of the present ones, and twice) were checked on the tables of the present branches and lower the ratio, because the bottom plate on x1 grows with them. No attempt keeps every corner under 1 dB without the channel term together with a 50 ohm figure near the best, so the present branches are kept with L0 = 2.5 nH.

@@ -71,7 +71,7 @@ The margin at ss_hot was set from the parasitics that the first drawing of the c
 
 The target for the schematic at ss_hot is therefore 16 + 0.43 + 0.5 = 16.93 dBm at the band edges. The power stage was made to saturate at every corner to reach it: the driver is twice as wide and the vg replica runs at twice the current density, which lifted the schematic's worst figure at ss_hot from 16.01 to 16.65 dBm with the first-cut code (run ``signoff sim signoff/pa.toml rf --corner ss_hot`` before the core was drawn), still 0.28 dB short of the target. The schematic's multi-finger devices are modelled in the kit's wide-device bin, however, and the drawn core, simulated finger for finger, delivered 17.05 dBm there with the same code. At the 50 ohm code (1, 0) that the harmonic rule of the tuner leaves, that drawing delivered 16.21 dBm at ss_hot, short of the 16.5 dBm budget.
 
-The power path was then redrawn for its current (datasheet, Power path), which raised the extracted capacitance on the drain from 438 to 605 fF and on the gate from 418 to 436 fF and cost 0.06 dB at the upper band edge at ss_hot (16.15 dBm). The class-F filter lifted the lowest output over the band at ss_hot to 16.82 dBm, and the decap on the driver's supply header to 16.94 dBm (runs ``signoff sim signoff/pa.toml rf --corner ss_hot`` on the circuits of commits 5ad84b2 and 65c7702), above the 16.5 dBm budget (doc/filter.rst).
+The power path was then redrawn for its current (datasheet, Power path), which raised the extracted capacitance on the drain from 438 to 605 fF and on the gate from 418 to 436 fF and cost 0.06 dB at the upper band edge at ss_hot (16.15 dBm). With the decap on the driver's supply header the first-cut filter gives 16.26 dBm there, and the class-F filter lifts the lowest output over the band at ss_hot to 17.08 dBm (runs ``signoff sim signoff/pa.toml rf --corner ss_hot`` on the circuit of commit 61756d9 with each filter), above the 16.5 dBm budget (doc/filter.rst).
 
 ## Blocks
 
