@@ -6,10 +6,10 @@ vvccd vccd_src 0 {vccd}
 lvccd vccd_src vccd_mid 1n
 rvccd vccd_mid vccd 0.1
 
-* reset, then en high from 20 ns to 144 ns
+* reset, then en high from 20 ns to 154 ns
 vrst rst_src 0 pwl(0 0 10n 0 10.1n {vccd})
 rrst rst_src rst_n 1k
-ven en_src 0 pwl(0 0 20n 0 20.1n {vccd} 144n {vccd} 144.1n 0)
+ven en_src 0 pwl(0 0 20n 0 20.1n {vccd} 154n {vccd} 154.1n 0)
 ren en_src en 1k
 
 * tuner codes 10101 and 01010
@@ -72,7 +72,7 @@ set num_threads=1
 save v(en) v(clk) v(clk_req) v(ready) v(busy) v(bias_en) v(dac_en) v(drv_en)
 + v(code1_0) v(code1_1) v(code1_2) v(code1_3) v(code1_4)
 + v(code2_0) v(code2_1) v(code2_2) v(code2_3) v(code2_4) i(vvccd)
-tran 100p 315n 0 2n
+tran 100p 325n 0 2n
 
 let half = supply/2
 let low = 0.1*supply
@@ -86,11 +86,24 @@ let t_clk = -1
 meas tran t_en_rise when v(en)=$&half rise=1
 meas tran t_en_fall when v(en)=$&half fall=1
 meas tran t_clk when v(clk)=$&half rise=1
-foreach node clk_req bias_en busy dac_en drv_en ready
+foreach node bias_en busy dac_en drv_en ready
   let t_{$node}_rise = -1
   let t_{$node}_fall = -1
   meas tran t_{$node}_rise when v($node)=$&half rise=1
   meas tran t_{$node}_fall when v($node)=$&half fall=1
+end
+* clk_req is also high in reset, so its edges around the wake are its last ones
+let t_clk_req_rise = -1
+let t_clk_req_fall = -1
+meas tran t_clk_req_rise when v(clk_req)=$&half rise=last
+meas tran t_clk_req_fall when v(clk_req)=$&half fall=last
+
+* clk_req high in reset, so that the host runs the clock that clears the flops
+let level = -1
+meas tran level min v(clk_req) from=2n to=9n
+if level lt high
+  echo "sequence: clk_req not high in reset"
+  let errors = errors + 1
 end
 
 * every output low after reset, before en
@@ -120,25 +133,25 @@ if t_busy_rise lt 0 | delay lt 35e-9 | delay gt 45e-9
   let errors = errors + 1
 end
 let delay = t_dac_en_rise - t_en_rise
-if t_dac_en_rise lt 0 | delay lt 55e-9 | delay gt 65e-9
-  echo "sequence: dac_en not set 60 ns after en"
+if t_dac_en_rise lt 0 | delay lt 65e-9 | delay gt 75e-9
+  echo "sequence: dac_en not set 70 ns after en"
   let errors = errors + 1
 end
 let delay = t_drv_en_rise - t_en_rise
-if t_drv_en_rise lt 0 | delay lt 105e-9 | delay gt 115e-9
-  echo "sequence: drv_en not set 110 ns after en"
+if t_drv_en_rise lt 0 | delay lt 115e-9 | delay gt 125e-9
+  echo "sequence: drv_en not set 120 ns after en"
   let errors = errors + 1
 end
 let delay = t_ready_rise - t_en_rise
-if t_ready_rise lt 0 | delay lt 105e-9 | delay gt 115e-9
-  echo "sequence: ready not set 110 ns after en"
+if t_ready_rise lt 0 | delay lt 115e-9 | delay gt 125e-9
+  echo "sequence: ready not set 120 ns after en"
   let errors = errors + 1
 end
 
 * run, control outputs high and codes taken from tune
 foreach node clk_req ready busy bias_en dac_en drv_en code1_0 code1_2 code1_4 code2_1 code2_3
   let level = -1
-  meas tran level min v($node) from=135n to=143n
+  meas tran level min v($node) from=145n to=153n
   if level lt high
     echo "sequence: $node not high in run"
     let errors = errors + 1
@@ -146,7 +159,7 @@ foreach node clk_req ready busy bias_en dac_en drv_en code1_0 code1_2 code1_4 co
 end
 foreach node code1_1 code1_3 code2_0 code2_2 code2_4
   let level = -1
-  meas tran level max v($node) from=135n to=143n
+  meas tran level max v($node) from=145n to=153n
   if level lt 0 | level gt low
     echo "sequence: $node not low in run"
     let errors = errors + 1

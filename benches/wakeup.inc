@@ -23,7 +23,10 @@ vrst rsts 0 pwl(0 0 2n 0 2.1n {vccd})
 rrst rsts rst_n 1k
 ven ens 0 pwl(0 0 {t_en} 0 {t_en+100p} {vccd})
 ren ens en 1k
-vclk clks 0 pulse(0 {vccd} {t_clk} 100p 100p 4.9n 10n)
+* the host clock still runs at power-up and gives one edge in reset, which clears the rtl's flops
+* before it stops with clk_req
+vclk clks clk_reset pulse(0 {vccd} {t_clk} 100p 100p 4.9n 10n)
+vclk_reset clk_reset 0 pwl(0 0 0.5n 0 0.6n {vccd} 5.5n {vccd} 5.6n 0)
 rclk clks clk 1k
 xtune1 tune1_0 tune1_1 tune1_2 tune1_3 tune1_4 0 tune_code code={code1} level={vccd}
 xtune2 tune2_0 tune2_1 tune2_2 tune2_3 tune2_4 0 tune_code code={code2} level={vccd}
@@ -45,9 +48,10 @@ set wr_vecnames
 tran 8p 280n 0 8p
 
 * the clock must not start before the host has seen clk_req for 20 ns
+* clk_req is also high in reset, so its last rise is the one that en gives
 let half = $&vccd_v/2
 let t_req = -1
-meas tran t_req when v(clk_req)=half rise=1
+meas tran t_req when v(clk_req)=half rise=last
 let early = $&t_clk_s - 20n
 if t_req gt 0 & t_req le early
   linearize

@@ -17,7 +17,7 @@ module wake_seq (
 );
 
     // dwell in cycles, on the way up and on the way down
-    localparam int BIAS_RISE = 2;
+    localparam int BIAS_RISE = 3;
     localparam int TUNE_RISE = 5;
     localparam int TUNE_FALL = 2;
     localparam int BIAS_FALL = 2;
@@ -32,12 +32,32 @@ module wake_seq (
 
     state_t     state;
     logic [2:0] dwell;
+    logic       reset_meta;
+    logic       reset_n;
     logic       en_meta;
     logic       en_sync;
     logic [4:0] code1_q;
     logic [4:0] code2_q;
 
+    // reset synchroniser
+    // rst_n clears at once and is let go on the second clock edge after it rises. clk_req is
+    // high while rst_n is low, so a reset held from power-up, which brings no falling edge in
+    // simulation, still clears every flop on the clock.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta <= 1'b0;
+            reset_n    <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_n    <= reset_meta;
+        end
+    end
+
     // en synchroniser
+    // it is cleared by rst_n itself and its release is untimed, because en_sync takes the
+    // cleared en_meta on that edge and en_meta samples an asynchronous input anyway. the state
+    // flops leave reset by the edge on which en_sync can first be high, so a release left
+    // unfinished by a stopped clock never lengthens the next wake.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             en_meta <= 1'b0;
@@ -53,8 +73,8 @@ module wake_seq (
         return int'(count) >= cycles - 1;
     endfunction
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             state <= OFF;
             dwell <= '0;
         end else begin
@@ -98,11 +118,13 @@ module wake_seq (
     end
 
     // tuner codes
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // they hold through TUNE, so the dacs settle to one code before ready, and in OFF, so the
+    // code lines stay still in sleep
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             code1_q <= '0;
             code2_q <= '0;
-        end else begin
+        end else if (state == BIAS || state == RUN) begin
             code1_q <= tune1;
             code2_q <= tune2;
         end
@@ -112,9 +134,9 @@ module wake_seq (
     // clk_req also holds the clock while the synchroniser carries a 1, because an en pulse
     // that ends inside it would otherwise stay there with the clock stopped and cut the
     // bias dwell of the next wake
-    // every output is gated by rst_n, so reset holds it low whatever the flip-flops hold
+    // every output but clk_req is gated by rst_n, so reset holds it low whatever the flip-flops hold
     assign busy    = rst_n & (state != OFF);
-    assign clk_req = rst_n & (en | busy | en_meta | en_sync);
+    assign clk_req = ~rst_n | en | busy | en_meta | en_sync;
     assign bias_en = rst_n & (en | busy);
     assign dac_en  = rst_n & state[1];
     assign drv_en  = rst_n & (state == RUN);

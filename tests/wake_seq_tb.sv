@@ -19,12 +19,13 @@ module wake_seq_tb;
     real t_bias_rise, t_clk_req_rise, t_busy_rise, t_dac_rise, t_drv_rise, t_ready_rise;
     real t_bias_fall, t_busy_fall, t_clk_req_fall, t_dac_fall, t_drv_fall, t_ready_fall;
     int  code1_changes;
+    bit  keep_clock = 1'b0;
 
-    // host clock: stopped while clk_req is low, running 20 ns after it rises
+    // host clock: stopped while clk_req is low unless kept running, running 20 ns after it rises
     always begin
-        wait (clk_req === 1'b1);
+        wait (clk_req === 1'b1 || keep_clock);
         #20;
-        while (clk_req === 1'b1) begin
+        while (clk_req === 1'b1 || keep_clock) begin
             clk = 1'b1;
             #5;
             clk = 1'b0;
@@ -79,18 +80,24 @@ module wake_seq_tb;
         return {clk_req, ready, busy, bias_en, dac_en, drv_en} == '0;
     endfunction
 
+    function automatic bit held_in_reset();
+        return clk_req === 1'b1 && {ready, busy, bias_en, dac_en, drv_en, code1, code2} == '0;
+    endfunction
+
     initial begin
-        // reset with the clock stopped
+        // reset from a stopped clock, which clk_req restarts
         #1;
         rst_n = 1'b0;
-        #49;
+        #0.1;
+        check(clk_req === 1'b1, "clk_req not raised by reset");
+        #48.9;
         watch_unknown = 1'b1;
         if ($isunknown({clk_req, ready, busy, bias_en, dac_en, drv_en, code1, code2})) begin
             $error("unknown output in reset: %b", {clk_req, ready, busy, bias_en, dac_en, drv_en, code1, code2});
             unknowns++;
             failures++;
         end
-        check(all_low(), "outputs not low in reset");
+        check(held_in_reset(), "outputs other than clk_req not low in reset");
         rst_n = 1'b1;
         #50;
         check(all_low(), "outputs not low after reset");
@@ -107,9 +114,9 @@ module wake_seq_tb;
         check_time(t_bias_rise - t_en_rise, 0.0, "bias_en rise");
         check_time(t_clk_req_rise - t_en_rise, 0.0, "clk_req rise");
         check_time(t_busy_rise - t_en_rise, 40.0, "busy rise");
-        check_time(t_dac_rise - t_en_rise, 60.0, "dac_en rise");
-        check_time(t_drv_rise - t_en_rise, 110.0, "drv_en rise");
-        check_time(t_ready_rise - t_en_rise, 110.0, "ready rise");
+        check_time(t_dac_rise - t_en_rise, 70.0, "dac_en rise");
+        check_time(t_drv_rise - t_en_rise, 120.0, "drv_en rise");
+        check_time(t_ready_rise - t_en_rise, 120.0, "ready rise");
         check(busy && bias_en && dac_en && drv_en && ready, "not in RUN");
         check(code1 == 5'd0 && code2 == 5'd31, "codes not registered");
 
@@ -186,9 +193,9 @@ module wake_seq_tb;
         #2;
         rst_n = 1'b0;
         #0.1;
-        check(all_low(), "reset did not force every output low");
+        check(held_in_reset(), "reset did not force every output but clk_req low");
         #20;
-        check(all_low(), "outputs left low state during reset");
+        check(held_in_reset(), "outputs left their reset state during reset");
         en = 1'b0;
         #50;
         rst_n = 1'b1;
@@ -211,9 +218,44 @@ module wake_seq_tb;
         en = 1'b1;
         t_en_rise = $realtime;
         #200;
-        check_time(t_dac_rise - t_en_rise, 60.0, "dac_en rise after a 35 ns en pulse");
-        check_time(t_drv_rise - t_en_rise, 110.0, "drv_en rise after a 35 ns en pulse");
+        check_time(t_dac_rise - t_en_rise, 70.0, "dac_en rise after a 35 ns en pulse");
+        check_time(t_drv_rise - t_en_rise, 120.0, "drv_en rise after a 35 ns en pulse");
+
+        // codes held from dac_en to ready, then taken on the first edge in RUN
         en = 1'b0;
+        #200;
+        tune1 = 5'd3;
+        tune2 = 5'd28;
+        en = 1'b1;
+        @(posedge dac_en);
+        #0.1;
+        check(code1 == 5'd3 && code2 == 5'd28, "codes not taken by dac_en");
+        code1_changes = 0;
+        @(negedge clk);
+        tune1 = 5'd17;
+        tune2 = 5'd12;
+        @(posedge ready);
+        #0.1;
+        check(code1_changes == 0 && code1 == 5'd3 && code2 == 5'd28, "codes moved between dac_en and ready");
+        @(posedge clk);
+        #0.1;
+        check(code1 == 5'd17 && code2 == 5'd12, "codes not taken on the first edge in RUN");
+
+        // en just before a rising edge of a running clock, the shortest wake
+        en = 1'b0;
+        keep_clock = 1'b1;
+        #200;
+        check(asleep(), "sequencer awake with the clock kept running");
+        @(posedge clk);
+        #9.5;
+        en = 1'b1;
+        t_en_rise = $realtime;
+        #200;
+        check_time(t_busy_rise - t_en_rise, 20.5, "busy rise with the clock running");
+        check_time(t_dac_rise - t_en_rise, 50.5, "dac_en rise with the clock running");
+        check_time(t_ready_rise - t_en_rise, 100.5, "ready rise with the clock running");
+        en = 1'b0;
+        keep_clock = 1'b0;
         #200;
         check(asleep(), "sequencer awake after the last fall");
 

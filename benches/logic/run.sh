@@ -14,7 +14,7 @@ fail() {
 # one number from the line "PREFIX = N" of a log, which must appear exactly once
 figure() {
     local log=$1 prefix=$2 values
-    values=$(sed -n "s/^$prefix = \([0-9][0-9]*\)\$/\1/p" "$log")
+    values=$(sed -n "s/^$prefix = \([0-9][0-9]*\(\.[0-9]*\)\{0,1\}\)\$/\1/p" "$log")
     [ "$(printf '%s\n' "$values" | grep -c .)" -eq 1 ] || return 1
     printf '%s\n' "$values"
 }
@@ -34,6 +34,8 @@ check_model() {
         || { tail -n 20 "$log" >&2; fail "wake_seq_check did not finish"; return 1; }
     grep -q '^wake_seq_check: end of run at ' "$log" || { fail "wake_seq_check stopped before its end"; return 1; }
     failures=$(figure "$log" 'wake_seq_check: failures') || { fail "no failure count in $log"; return 1; }
+    dac_running=$(figure "$log" 'wake_seq_check: running_dac_min_ns') \
+        || { fail "no running-clock dac_en time in $log"; return 1; }
 }
 
 # Icarus reset test
@@ -60,10 +62,12 @@ mkdir -p "$out"
 # A failed check prints no figure, and the other check still runs, so one run shows both faults.
 status=0
 failures=
+dac_running=
 reset_unknown=
 check_model || status=1
 check_reset || status=1
 
 [ -n "$failures" ] && echo "failures = $failures"
+[ -n "$dac_running" ] && echo "t_dac_running_ns = $dac_running"
 [ -n "$reset_unknown" ] && echo "reset_unknown = $reset_unknown"
 exit "$status"

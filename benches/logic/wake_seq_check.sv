@@ -30,7 +30,7 @@ module wake_seq_check;
     localparam int RUN  = 3;
 
     function automatic int rise_dwell(input int at);
-        return at == BIAS ? 2 : at == TUNE ? 5 : 0;
+        return at == BIAS ? 3 : at == TUNE ? 5 : 0;
     endfunction
 
     function automatic int fall_dwell(input int at);
@@ -52,11 +52,12 @@ module wake_seq_check;
     int reset_off_hits [2];
     int code1_hits [32];
     int code2_hits [32];
+    int held_hits = 0;
 
     function automatic outputs_t model_outputs();
         outputs_t o;
         bit awake = step != OFF;
-        o.clk_req = rst_n && (en || awake || sync1 || sync2);
+        o.clk_req = !rst_n || en || awake || sync1 || sync2;
         o.bias_en = rst_n && (en || awake);
         o.busy    = awake;
         o.dac_en  = step >= TUNE;
@@ -83,11 +84,13 @@ module wake_seq_check;
 
     function automatic void model_clock();
         bit wake = sync2;
+        bit load = step == BIAS || step == RUN;
 
         if (step == RUN) begin
             code1_hits[tune1]++;
             code2_hits[tune2]++;
         end
+        if (step == TUNE && (tune1 != model_code1 || tune2 != model_code2)) held_hits++;
 
         if (step == OFF) begin
             if (wake) wake_hits++;
@@ -121,8 +124,10 @@ module wake_seq_check;
 
         sync2 = sync1;
         sync1 = en;
-        model_code1 = tune1;
-        model_code2 = tune2;
+        if (load) begin
+            model_code1 = tune1;
+            model_code2 = tune2;
+        end
     endfunction
 
     always @(posedge clk)
@@ -136,16 +141,17 @@ module wake_seq_check;
         model_reset();
     end
 
-    // host clock, stopped while clk_req is low
+    // host clock, stopped while clk_req is low unless the host keeps it running
     realtime origin = 0.0;
     bit      clock_on = 1'b0;
+    bit      keep_clock = 1'b0;
 
     always begin
-        wait (clk_req);
+        wait (clk_req || keep_clock);
         origin = $realtime + 20.0;
         clock_on = 1'b1;
         #20;
-        while (clk_req) begin
+        while (clk_req || keep_clock) begin
             clk = 1'b1;
             #5;
             clk = 1'b0;
@@ -349,12 +355,12 @@ module wake_seq_check;
         expect_model(start + 0.2, 1'b1, "clk_req");
         expect_model(start + 39.5, 1'b0, "busy");
         expect_model(start + 40.5, 1'b1, "busy");
-        expect_model(start + 59.5, 1'b0, "dac_en");
-        expect_model(start + 60.5, 1'b1, "dac_en");
-        expect_model(start + 109.5, 1'b0, "drv_en");
-        expect_model(start + 109.6, 1'b0, "ready");
-        expect_model(start + 110.5, 1'b1, "drv_en");
-        expect_model(start + 110.6, 1'b1, "ready");
+        expect_model(start + 69.5, 1'b0, "dac_en");
+        expect_model(start + 70.5, 1'b1, "dac_en");
+        expect_model(start + 119.5, 1'b0, "drv_en");
+        expect_model(start + 119.6, 1'b0, "ready");
+        expect_model(start + 120.5, 1'b1, "drv_en");
+        expect_model(start + 120.6, 1'b1, "ready");
         #33.0;
 
         set_en(1'b0);
@@ -370,6 +376,66 @@ module wake_seq_check;
         expect_model(first_edge + 60.6, 1'b0, "busy");
         expect_model(first_edge + 60.7, 1'b0, "clk_req");
         wait_asleep();
+    endtask
+
+    // a wake with the clock already running, the shortest case for the bias dwell
+    // the sequencer counts from the first rising edge after en, so dac_en comes 50 ns and
+    // ready 100 ns after that edge, and dac_en must never come sooner than 50 ns after en
+    realtime dac_rise_at = 0.0;
+    realtime ready_rise_at = 0.0;
+    realtime running_dac_min = 1.0e9;
+    realtime running_dac_max = 0.0;
+    realtime running_ready_min = 1.0e9;
+    realtime running_ready_max = 0.0;
+
+    always @(posedge dac_en) dac_rise_at = $realtime;
+    always @(posedge ready) ready_rise_at = $realtime;
+
+    task automatic table_running_wake(input realtime phase);
+        realtime start, first_edge, to_dac, to_ready;
+
+        @(posedge clk);
+        #(phase);
+        set_en(1'b1);
+        start = $realtime;
+        first_edge = origin + 10.0 * $ceil((start - origin) / 10.0);
+        expect_model(first_edge + 19.5, 1'b0, "busy");
+        expect_model(first_edge + 20.5, 1'b1, "busy");
+        expect_model(first_edge + 49.5, 1'b0, "dac_en");
+        expect_model(first_edge + 50.5, 1'b1, "dac_en");
+        expect_model(first_edge + 99.5, 1'b0, "ready");
+        expect_model(first_edge + 100.5, 1'b1, "ready");
+        wait_running(1);
+
+        to_dac = dac_rise_at - start;
+        to_ready = ready_rise_at - start;
+        if (dac_rise_at < start || to_dac < 50.0
+            || dac_rise_at < first_edge + 49.99 || dac_rise_at > first_edge + 50.01) begin
+            table_errors++;
+            $display("running clock, case %0d: dac_en %.2f ns after en", section_cases[section], to_dac);
+        end
+        if (ready_rise_at < start || ready_rise_at < first_edge + 99.99 || ready_rise_at > first_edge + 100.01) begin
+            table_errors++;
+            $display("running clock, case %0d: ready %.2f ns after en", section_cases[section], to_ready);
+        end
+        if (to_dac < running_dac_min) running_dac_min = to_dac;
+        if (to_dac > running_dac_max) running_dac_max = to_dac;
+        if (to_ready < running_ready_min) running_ready_min = to_ready;
+        if (to_ready > running_ready_max) running_ready_max = to_ready;
+    endtask
+
+    // asleep with the clock kept running
+    task automatic wait_idle();
+        int waited = 0;
+        while ((busy || clk_req) && waited < 2000) begin
+            #1;
+            waited++;
+        end
+        if (waited >= 2000) begin
+            stalls++;
+            $display("stall in %s case %0d at %.1f ns: not asleep", section, section_cases[section], $realtime);
+        end
+        #23.3;
     endtask
 
     // background code changes, kept between the edges
@@ -412,6 +478,19 @@ module wake_seq_check;
             set_en(1'b0);
             wait_asleep();
         end
+
+        // en rises at every phase of a clock that is already running
+        begin_section("running_clock");
+        keep_clock = 1'b1;
+        #41.3;
+        for (int k = 0; k < 47; k++) begin
+            new_case();
+            table_running_wake(0.1 + 0.2 * k);
+            set_en(1'b0);
+            wait_idle();
+        end
+        keep_clock = 1'b0;
+        wait_asleep();
 
         // en falls after every delay from 1 to 170 ns, through every step of the rise
         begin_section("rise_reversal");
@@ -630,6 +709,14 @@ module wake_seq_check;
                 holes++;
                 $display("coverage hole: no reset in OFF with the synchroniser %s", s != 0 ? "busy" : "clear");
             end
+        if (held_hits == 0) begin
+            holes++;
+            $display("coverage hole: no code change held through TUNE");
+        end
+        if (running_dac_max == 0.0) begin
+            holes++;
+            $display("coverage hole: no wake with the clock running");
+        end
         for (int v = 0; v < 32; v++)
             if (code1_hits[v] == 0 || code2_hits[v] == 0) begin
                 holes++;
@@ -659,7 +746,11 @@ module wake_seq_check;
         $display("%-5s %6s  %-14s %10d %7d", "RUN", "-", "low", reversal_hits[RUN][0][0], reset_hits[RUN][0][1]);
         $display("%-5s %6s  %-14s %10d %7d", "OFF", "-", "high", wake_hits, reset_off_hits[0] + reset_off_hits[1]);
         $display("resets in OFF with the synchroniser busy: %0d", reset_off_hits[1]);
+        $display("code changes held through TUNE: %0d", held_hits);
+        $display("running clock: en to dac_en %.1f to %.1f ns, en to ready %.1f to %.1f ns",
+                 running_dac_min, running_dac_max, running_ready_min, running_ready_max);
         $display("");
+        $display("wake_seq_check: running_dac_min_ns = %.1f", running_dac_min);
         $display("wake_seq_check: compares = %0d", compares);
         $display("wake_seq_check: mismatches = %0d", mismatches);
         $display("wake_seq_check: coverage_holes = %0d", holes);

@@ -29,6 +29,7 @@ module wake_seq_reset_case #(
     bit         seen [16];
     int         unknown_bits = 0;
     int         high_in_reset = 0;
+    int         clk_req_low_in_reset = 0;
     bit         done = 1'b0;
 
     // host clock, stopped while clk_req is low
@@ -53,8 +54,9 @@ module wake_seq_reset_case #(
                     unknown_bits++;
                     $display("%s: %s is %b at %.1f ns (%s)", NAME, names[i], outputs[i], $realtime, phase);
                 end
-                if (in_reset && outputs[i] === 1'b1) high_in_reset++;
+                if (in_reset && i != 15 && outputs[i] === 1'b1) high_in_reset++;
             end
+            if (in_reset && clk_req !== 1'b1) clk_req_low_in_reset++;
             #1;
         end
     end
@@ -103,6 +105,13 @@ module wake_seq_reset;
         $fatal(1, "wake_seq_reset: time limit reached at %.1f ns", $realtime);
     end
 
+    // an output other than clk_req high in reset, or clk_req low, is an error apart from the count
+    function automatic void show(input string name, input int unknown, input int high, input int clk_req_low);
+        $display("%-25s %14d %22d %21d", name, unknown, high, clk_req_low);
+        if (high != 0 || clk_req_low != 0)
+            $display("ERROR: %s: %0d high output samples and %0d low clk_req samples in reset", name, high, clk_req_low);
+    endfunction
+
     initial begin
         int total;
 
@@ -111,11 +120,11 @@ module wake_seq_reset;
         total = held_unknown.unknown_bits + held_driven.unknown_bits
               + driven_unknown.unknown_bits + driven_driven.unknown_bits;
         $display("");
-        $display("case                        unknown bits  high samples in reset");
-        $display("held_low_inputs_unknown   %14d %22d", held_unknown.unknown_bits, held_unknown.high_in_reset);
-        $display("held_low_inputs_driven    %14d %22d", held_driven.unknown_bits, held_driven.high_in_reset);
-        $display("driven_low_inputs_unknown %14d %22d", driven_unknown.unknown_bits, driven_unknown.high_in_reset);
-        $display("driven_low_inputs_driven  %14d %22d", driven_driven.unknown_bits, driven_driven.high_in_reset);
+        $display("case                        unknown bits  high samples in reset  clk_req low in reset");
+        show(held_unknown.NAME, held_unknown.unknown_bits, held_unknown.high_in_reset, held_unknown.clk_req_low_in_reset);
+        show(held_driven.NAME, held_driven.unknown_bits, held_driven.high_in_reset, held_driven.clk_req_low_in_reset);
+        show(driven_unknown.NAME, driven_unknown.unknown_bits, driven_unknown.high_in_reset, driven_unknown.clk_req_low_in_reset);
+        show(driven_driven.NAME, driven_driven.unknown_bits, driven_driven.high_in_reset, driven_driven.clk_req_low_in_reset);
         $display("");
         $display("wake_seq_reset: reset_unknown = %0d", total);
         $display("wake_seq_reset: end of run at %.1f ns", $realtime);
