@@ -13,12 +13,19 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # synchronous inputs
-# The host launches tune1, tune2 and the release of rst_n from the same 100 MHz clock.
+# The host launches tune1 and tune2 from the same 100 MHz clock.
 # 3 ns covers its clock to output and the wiring, 0.5 ns is its fastest clock to output.
-# rst_n asserts at any time, and its release is timed as recovery and removal at the flip-flops.
-set synchronous_inputs [get_ports {tune1[*] tune2[*] rst_n}]
+set synchronous_inputs [get_ports {tune1[*] tune2[*]}]
 set_input_delay -clock clk -max 3.0 $synchronous_inputs
 set_input_delay -clock clk -min 0.5 $synchronous_inputs
+
+# asynchronous reset
+# rst_n asserts at any time and the sequencer lets it go through two flip-flops of its own, so
+# no path from the port is timed. Recovery and removal stay checked from that synchroniser to
+# the flip-flops it releases. The en synchroniser clears on rst_n directly. Its second stage takes
+# the cleared first stage on the releasing edge, and the first stage samples en, which is
+# asynchronous anyway.
+set_false_path -from [get_ports rst_n]
 
 # outputs
 # The host samples ready, busy and clk_req on the next edge of the same clock, and the level

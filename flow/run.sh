@@ -17,6 +17,19 @@ for tool in make yosys openroad klayout python3 awk; do
 done
 [ -f "$FLOW_HOME/Makefile" ] || fail "no ORFS Makefile under $FLOW_HOME"
 
+# python for the flow
+# The flow's own scripts import yaml, which the project's venv lacks, so the flow's make gets the
+# first python that imports it and the rest of the environment keeps its own.
+flow_python=
+for candidate in "${PYTHON_EXE:-}" /usr/bin/python3 "$(command -v python3 || true)"; do
+  if [ -n "$candidate" ] && "$candidate" -c 'import yaml' > /dev/null 2>&1; then
+    flow_python=$candidate
+    break
+  fi
+done
+[ -n "$flow_python" ] \
+  || fail "no python imports yaml for the flow (tried ${PYTHON_EXE:-an unset PYTHON_EXE}, /usr/bin/python3 and python3 on PATH)"
+
 mkdir -p "$SIGNOFF_DIR"
 run=$(cd "$SIGNOFF_DIR" && pwd)
 work=$run/orfs
@@ -30,7 +43,7 @@ export TMPDIR=$run/tmp XDG_STATE_HOME=$run/tmp/state XDG_CACHE_HOME=$run/tmp/cac
 
 # the flow deletes scratch files in its working folder, so it runs from the run folder
 cd "$run"
-orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES=2)
+orfs=(env PYTHON_EXE="$flow_python" make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES=2)
 
 # flow
 rm -rf "$work" "$TMPDIR" "$run"/{slow,fast}.*
@@ -121,6 +134,7 @@ antenna=$(value slow.txt antenna_nets)
 unrouted=$(value slow.txt unrouted_nets)
 violations=$((drc + antenna + unrouted))
 
+echo "flow python: $flow_python" >&2
 echo "slow: setup $slow_setup ns, hold $slow_hold ns" >&2
 echo "fast: setup $fast_setup ns, hold $fast_hold ns" >&2
 echo "routing: $drc DRC, $antenna antenna, $unrouted unrouted" >&2
