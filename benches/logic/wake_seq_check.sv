@@ -303,9 +303,10 @@ module wake_seq_check;
         tune2 = value2;
     endtask
 
-    task automatic wait_asleep();
+    // with clock_kept the host keeps the clock running in sleep
+    task automatic wait_asleep(input bit clock_kept = 1'b0);
         int waited = 0;
-        while ((busy || clk_req || clock_on) && waited < 2000) begin
+        while ((busy || clk_req || (clock_on && !clock_kept)) && waited < 2000) begin
             #1;
             waited++;
         end
@@ -313,7 +314,10 @@ module wake_seq_check;
             stalls++;
             $display("stall in %s case %0d at %.1f ns: not asleep", section, section_cases[section], $realtime);
         end
-        #7.3;
+        if (clock_kept)
+            #23.3;
+        else
+            #7.3;
     endtask
 
     task automatic wait_running(input int cycles);
@@ -424,20 +428,6 @@ module wake_seq_check;
         if (to_ready > running_ready_max) running_ready_max = to_ready;
     endtask
 
-    // asleep with the clock kept running
-    task automatic wait_idle();
-        int waited = 0;
-        while ((busy || clk_req) && waited < 2000) begin
-            #1;
-            waited++;
-        end
-        if (waited >= 2000) begin
-            stalls++;
-            $display("stall in %s case %0d at %.1f ns: not asleep", section, section_cases[section], $realtime);
-        end
-        #23.3;
-    endtask
-
     // background code changes, kept between the edges
     bit tune_noise = 1'b1;
 
@@ -487,7 +477,7 @@ module wake_seq_check;
             new_case();
             table_running_wake(0.1 + 0.2 * k);
             set_en(1'b0);
-            wait_idle();
+            wait_asleep(1'b1);
         end
         keep_clock = 1'b0;
         wait_asleep();
