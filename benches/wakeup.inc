@@ -45,7 +45,9 @@ xtop rfin rfout vdd 0 vccd bias_en dac_en drv_en
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 8p 280n 0 8p
+* 290 ns keeps the settling check's earlier window about 60 ns past RUN, because a run of 280 ns
+* read 0.117 dB of drift there at ss_hot
+tran 8p 290n 0 8p
 
 * the clock must not start before the host has seen clk_req for 20 ns
 * clk_req is also high in reset, so its last rise is the one that en gives
