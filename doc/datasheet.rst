@@ -55,11 +55,11 @@ Ports
    * - clk_req
      - output
      - vccd
-     - asks for the clock; it must run within 20 ns of the rise
+     - high for en, busy or rst_n low, through gates; the clock must run within 20 ns of its rise
    * - rst_n
      - input
      - vccd
-     - asynchronous reset, active low; every output is low while it is low
+     - asynchronous reset, active low; it clears every flip-flop at once and forces every output but clk_req low, and its release takes effect on the second rising clock edge after it
    * - en
      - input
      - vccd
@@ -67,7 +67,7 @@ Ports
    * - tune1[4:0], tune2[4:0]
      - input
      - vccd
-     - tuner codes, registered on clk
+     - tuner codes, taken on each clock edge in BIAS and RUN and held in OFF and TUNE
    * - ready
      - output
      - vccd
@@ -108,39 +108,46 @@ Operation
 Wake-up
 ~~~~~~~
 
-en raises bias_en and clk_req at once through gates, so the bias generator starts while the host restarts the clock. en then passes two flip-flops, and the sequencer steps through BIAS and TUNE to RUN. When en falls, drv_en drops on the first synchronised edge, dac_en two cycles later and bias_en two cycles after that.
+en raises bias_en and clk_req at once through gates, so the bias generator starts while the host restarts the clock. en then passes two flip-flops, and the sequencer steps through BIAS (three cycles) and TUNE (five cycles) to RUN. When en falls, drv_en drops on the first synchronised edge, dac_en two cycles later and bias_en two cycles after that. clk_req is also high while rst_n is low, so the flip-flops clear on the clock even when the reset has been low since power-up. The table gives the times with the clock stopped until 20 ns after en and, in the second column, with the clock already running, which is the shortest case for the bias.
 
 .. list-table::
    :header-rows: 1
 
    * - Event
-     - Time from en (ns)
+     - Time from en, clock stopped (ns)
+     - Time from en, clock running (ns)
      - Asserted
    * - en rises
      - 0
+     - 0
      - bias_en, clk_req
-   * - clock running
+   * - first clock edge
      - 20
+     - 0 to 10
      -
    * - en synchronised, BIAS
      - 40
+     - 20 to 30
      - busy
    * - TUNE
-     - 60
+     - 70
+     - 50 to 60
      - dac_en
    * - RUN
-     - 110
+     - 120
+     - 100 to 110
      - drv_en, ready
    * - output within 0.5 dB of its final value
-     - 126.6 to 132.4 over the corners (133.2 at the end codes, ss_hot)
+     - @WAKE@
+     - 117.2 (ss_cold, one run outside CI)
      -
 
-The drive is present throughout. The 5 dBm drive reaches the gate through the disabled driver, so once the bias is up the stage delivers output before RUN. In the CI run at tt the output reads 10.1 dBm 50 ns after en (BIAS) and 8.9 dBm 100 ns after en (TUNE), against 19.1 dBm once awake (``make plots``, which reads the wakeup run of that sign-off).
+The drive is present throughout. The 5 dBm drive reaches the gate through the disabled driver, so once the bias is up the stage delivers output before RUN. @BIASOUT@
 
 Tuner codes
 ~~~~~~~~~~~
 
-Each DAC maps code k to a control of vdd (0.35 + 0.60 k/31) at the centre node of its varactor pair. A low control inverts the pair and gives the largest capacitance. The 50 ohm code is (1, 0), the same at every corner and used by every transistor bench at 50 ohm. It is the code that keeps the 3rd harmonic of both branch currents at -35 dBc or better at the 50 ohm swing at every corner. The best code at each load of \|G\| = 0.5 is given under Tuned load.
+Each DAC maps code k to a control of vdd (0.35 + 0.60 k/31) at the centre node of its varactor pair. A low control inverts the pair and gives the largest capacitance. The 50 ohm code is (1, 0), the same at every corner and used by every transistor bench at 50 ohm. It is the code that keeps the 3rd harmonic of both branch currents at -35 dBc or better at the 50 ohm swing at every corner. The best code at each load of \|G\| = 0.5 is given under Tuned load. The sequencer takes tune1 and tune2 in BIAS and RUN and holds them through TUNE, so ready comes with the controls settled at the code held at dac_en. A code changed during RUN is taken on the next clock edge, and the host must allow the control settling time (ctl_settle, at most 50 ns) before it relies on the new match.
 
 Sleep
 ~~~~~

@@ -164,3 +164,93 @@ Review of the first circuit's changes
      - A load-pull grid of 42 points a corner costs 42 to 63 CPU-min, and with the extracted core the sign-off run would exceed its 30-minute aim on 8 cores.
      - The full load-pull grid is a make target outside CI whose results are recorded. The chain decks carry no DACs or shifters. The extracted core is simulated with each group of parallel fingers as one instance, which runs 15 times faster than Magic's one device a finger and agrees with it within 0.07 dB.
      - CI time in the README. The model fits its drain model to 7 load-pull points a corner, and ``make drain-check`` compares the fit with the recorded grids of 57 points (tables drain_check_CORNER.csv in model/results).
+
+Review of the class-F network and power path
+--------------------------------------------
+
+The built macro was read as a whole, with the extracted core's drain impedance taken by an AC run at its operating point. Entries 23, 26 and 28 come from the review of the plan's class-F network, and the entries from 36 on were found while the network was repaired and the core redrawn. Entries 24, 25, 27, 29 and 30 of that review concern the tuner and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 23
+     - high
+     - The plan kept the cascode's output capacitance beside a filter that is inductive at 3f0 (a 4 nH choke and a 3.3 nH trap), so the intrinsic drain saw 28 to 32 ohm at 7.32 GHz against 18 to 20 ohm at f0 on the extracted core. There was no 3rd-harmonic open, and the low H3 at rfout came from the series tank alone.
+     - The trap's inductive reactance above its resonance and the choke resonate the drain capacitance at 3f0. The filter is solved over the corners on the extracted core with the kit's MIM corners (Harmonic filter), and the drain sees 125 to 202 ohm at 3f0.
+     - Drain impedance bench, rows drain_z2 and drain_z3 at every corner. The rf bench prints drain_h2_dbc and drain_h3_dbc. Rows pae and pout_band.
+   * - 26
+     - high
+     - Absorbing the drain capacitance with a trap that is capacitive at f0, behind a 4 nH choke, leaves the drain off resonance at f0, and the tuner cannot bring n1 to the impedance that this needs.
+     - The choke resonates the trap and the drain capacitance at f0. On the extracted core the drain shows 1.65 pF at f0 and 1.23 pF at 3f0, so the choke is 2.59 nH with the trap at 0.83 nH and 1.32 pF. The drain sees 20.4 to 21.7 ohm at f0 for 0.21 to 0.28 dB more filter and tuner loss, and the drain's DC level at tt rises from 3.18 to 3.22 V.
+     - Drain impedance bench. network_loss_db of the rf bench. Row pout_band at ss_hot.
+   * - 28
+     - medium
+     - The budget lines summed to 203 mW against a 270 mW total while the stage draws about 245 mW at tt, and at 25% PAE the output needs more than 300 mW.
+     - The budget lines follow the rf bench, with PAE of 30% at tt and supply power at tt within 285 mW. With the open in place a drain resistance of 17 ohm took the supply power at tt to 308.6 mW, so the filter sets about 21 ohm (282.6 mW).
+     - Row supply_power. The rf bench's pdc_mw at tt.
+   * - 36
+     - high
+     - Every capacitor of the kit moves with the cap corner (cap_mim_m3_1 by about 12%, vpp by 13.6%), so a trap of the 25 ohm that the 3rd-harmonic open allows leaves 3.9 ohm at 2f0 at the slow corners, 0.18 of the f0 resistance against 0.1.
+     - None within the kit's passives. A lower-impedance trap needs more MIM at the drain and loses the open at tt and ff_hot, and the MOS gate capacitance, which holds within 2%, would carry about 6.8 V peak in a trap against the 5.5 V oxide limit. Three attempts are recorded (Harmonic filter, The 2nd-harmonic short at the MIM corners).
+     - Row drain_z2 at every corner, unmet at ss_cold, ss_hot and ff_hot and listed in signoff/pending.
+   * - 37
+     - high
+     - The cascode's source current (85 mA average at ff_hot, 58 mA at ss_hot on the first-cut filter, more in RF) returned through the 0.6 um met1 substrate ring, which the four source bars reached through 28 via1 cuts on the side away from the vss pin. At ff_hot that is 3.0 mA a cut against 0.29 mA and up to 72 mA/um against 2.8 mA/um (tech LEF figures at 90 C), and about 13 ohm in the common source, 0.77 V at ss_hot. The extraction is capacitance only, so no bench saw it.
+     - Alternating source and drain straps (met3 and met4, 3 um) run from the finger bars to a 12 um vss bus below the array and a 12 um drain bus above it, both met3 and met4, passing the ring at each end and pinned at both ends and at the centre. Finger met1 is 0.7 um with two via1 columns. Every element is sized against the tech LEF limits derated to 105 C. The ring carries no return current.
+     - No check of signoff measures current density. The power-path table of the datasheet, computed from the drawing and the rf runs of the named sign-off run. DRC and LVS of signoff/pa_core.toml, rows pout_band and pae on the extracted core.
+   * - 38
+     - high
+     - The 5 um met3 drain bus was pinned at its centre, so about 43 mA ran each way at ff_hot (8.5 mA/um against 6.8 mA/um at 90 C, 2.2 times the limit derated to 105 C). The gate pin sat 0.5 um beyond the end of the drain bus on the same edge.
+     - The drain bus is 12 um of met3 and met4 with pins at both ends and at the centre. The gate leaves at the west end below the vss bus, about 72 um from the drain bus, and the extracted drain-to-gate capacitance fell from 45.8 to 40.5 fF.
+     - The power-path table of the datasheet. LVS of signoff/pa_core.toml holds the pins, and the rf bench runs on the extracted core.
+   * - 39
+     - medium
+     - The driver's header xmh was taken as under 3 ohm but is 16.4 to 24.4 ohm at 5 mA on the kit's model (24.4 ohm at ss_hot), and vtop had only 50 fF, so at 2.44 GHz the inverter saw the whole header resistance. At ss_hot vtop swung 0.25 V, the gate swing was 2.47 V peak to peak and the output 16.46 dBm (first-cut filter).
+     - vtop is bypassed by 30 pF of MIM (2.2 ohm at f0). At ss_hot the gate swing rose to 2.55 V and the output to 16.57 dBm on the same filter, and the sleep current with the drive off is unchanged at 0.343 uA at ff_hot.
+     - rf bench at ss_hot (gate_pp_v, pout_band, pae). Sleep bench at ff_hot. Wake-up at ss_hot.
+   * - 40
+     - medium
+     - The core's own row drove the gate from an ideal 1.5 V sine through 5 ohm and 5 pF, biased it from an ideal current, loaded the drain with ideal 4 nH, 14 pF and 2 nH, and set the controls near code 26 with Lg of 1.7 nH, none of which the macro has. It read 17.64 dBm at ss_hot where the macro's drain fundamental was 18.07 dBm.
+     - The bench drives the core from a 50 ohm source of 5 dBm through the input match, driver and interstage, biases it from the bias block and loads it with the harmonic filter, L0 and both branches at the code (1, 0) through the DAC buffers. On the first-cut filter it read 18.19 dBm at ss_hot against 18.17 dBm from the rf bench. The limit lies 1.5 dB under the schematic's lowest corner.
+     - core_drain_power at every corner of signoff/pa_core.toml.
+   * - 41
+     - medium
+     - The quiescent-current row was taken on a hand copy of the power stage with Lg of 1.7 nH, so no change of pa_core or of its layout reached bias_quiescent_mismatch, and the copy no longer matched the interstage (1.5 nH).
+     - The startup bench instantiates pa_core and the interstage, so the extracted core stands in for the copy in the sign-off.
+     - bias_quiescent_mismatch at tt with 5 samples. vg_settle and bias_startup at every corner. The fault circuit_boost_copy, caught by vg_settle.
+   * - 42
+     - high
+     - A reset held low from power-up gives the flip-flops no edge in Icarus, and clk_req was low in reset, so the clock stayed stopped and 30 output bits were unknown after the release.
+     - clk_req is high while rst_n is low, so the host runs the clock and the flip-flops clear on it. The release is synchronised by two flip-flops inside the sequencer, and the start pulse on the model's rst_n is gone.
+     - logic_reset (reset test in Icarus, four cases, two of them held from power-up). The sequencer testbench. sequencer_cells.
+   * - 43
+     - high
+     - With the clock already running when en rises, dac_en came 40 ns after en, 4.5 ns after bias start-up at ss_cold (35.3 ns).
+     - BIAS lasts three cycles, so dac_en comes at least 50 ns after en. RUN is 120 ns after en with a stopped clock.
+     - logic_bias_dwell (running-clock section of the logic bench, 50.7 ns). A wake-up run at ss_cold with the clock running, outside CI (dac_en 50.8 ns after en, vg within 1% at 36.7 ns).
+   * - 44
+     - medium
+     - tune1 and tune2 were registered on every clock, so a code change just before RUN gave ready while the controls still settled.
+     - The codes load in BIAS and RUN and are held in TUNE and OFF, so the DACs settle to one code before ready. A change during RUN is taken at once and its settling is the host's.
+     - logic bench (reference model with code changes through TUNE). The sequencer testbench.
+   * - 45
+     - medium
+     - The constraints timed the release of rst_n as a synchronous input, while the datasheet calls the reset asynchronous.
+     - The reset asserts asynchronously and its release is synchronised inside the sequencer. rst_n is a false path, and recovery and removal are checked from the synchroniser.
+     - flow_setup and flow_hold (recovery 7.88 ns and removal 0.39 ns at their worst, read from the routed design).
+   * - 46
+     - medium
+     - .ci/run sets PYTHON_EXE to its venv when it is not preset, and the OpenROAD flow's own scripts then failed to import yaml, so the flow rows gave no value.
+     - flow/run.sh gives the flow's make the first python that imports yaml (PYTHON_EXE, /usr/bin/python3, python3 on PATH) and fails with a message when none does.
+     - The flow rows in a .ci/run with PYTHON_EXE unset.
+   * - 47
+     - medium
+     - The datasheet's tables, generated from the CI run of commit c80cc7d, had their first line changed to name the run of commit 3a646fd without being generated again, the plots were drawn before that run existed, and ``make plots`` did not pass the run's name to the plots.
+     - ``make plots RUN=... RUN_DIR=...`` passes the run's name and folder to doc/plots.py, doc/tables.py and layout/power_path.py. Each table names its run in its first line and each PNG in its metadata, the datasheet's captions name the same run, and no document says a figure is unchanged between runs without a comparison of their records.
+     - The generated tables and PNGs of the datasheet, each naming the CI run they came from.

@@ -99,7 +99,7 @@ The planted drain-via fault first rebuilt the whole layout target, whose extract
 Reset held from time zero
 -------------------------
 
-The reset test in Icarus holds rst_n low from its declaration in two of its four cases. Icarus then gives the flip-flops no falling edge, and the clock is stopped in reset because clk_req is low, so no flip-flop is ever reset. Before the fix the outputs that decode the state and the codes were unknown throughout reset, 14 bits in all. Every output is now gated by rst_n, so reset holds it low whatever the flip-flops hold. After the release the outputs still follow flip-flops that were never reset, and the test counts 30 unknown output bits over the two cases. The synthesised flip-flops reset on the level of RESET_B, which the sequencer testbench shows on the kit cells. The row logic_reset stands in signoff/pending.
+The reset test in Icarus holds rst_n low from its declaration in two of its four cases. Icarus then gives the flip-flops no falling edge, and clk_req was low in reset, so the clock stayed stopped and no flip-flop was reset. Gating every output by rst_n cleared the 14 bits that were unknown in reset, but after the release 30 output bits followed flip-flops that were never reset. clk_req is now high while rst_n is low, so the host runs the clock and every flip-flop clears on its edges, and the release is synchronised by two flip-flops inside the sequencer. The start pulse that the d_cosim wrapper gave the model's rst_n was removed, and the wake-up bench's host gives one clock edge in reset. The test gives 0 unknown bits.
 
 DAC settling under mismatch in the model
 ----------------------------------------

@@ -43,10 +43,10 @@ def wakeup(folder):
     time = column(data, "time")
     ends, amplitudes = envelope(time, column(data, "vout"), float(column(data, "freq_hz")[0]), 0.0)
     power = 10 * np.log10(np.maximum(amplitudes, 1e-6) ** 2 / 100.0 / 1e-3)
-    # en rises at the first crossing of vccd/2; BIAS then spans 40 to 60 ns and TUNE 60 to 110 ns
+    # en rises at the first crossing of vccd/2; BIAS then spans 40 to 70 ns and TUNE 70 to 120 ns
     en = column(data, "en")
     start = time[np.argmax(en > 0.5 * en.max())]
-    for name, offset in (("BIAS", 50e-9), ("TUNE", 100e-9)):
+    for name, offset in (("BIAS", 55e-9), ("TUNE", 95e-9)):
         print(f"plots.py: output during {name}, {offset * 1e9:.0f} ns after en: "
               f"{np.interp(start + offset, ends, power):.1f} dBm")
     figure, axis = plt.subplots(figsize=(6, 3.2))

@@ -49,12 +49,13 @@ Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless 
 | Sequencer figure | Specification | Source | Value |
 |---|---|---|---|
 | Logic bench failures | 0 | RTL in Verilator | 0 |
-| Unknown output bits after reset | 0 | RTL in Icarus | 30 (pending) |
-| Setup and hold slack at 100 MHz, slow and fast corners, 5% derate (ns) | at least 0 | routed sequencer | 0.12, 0.13 |
+| Unknown output bits after reset | 0 | RTL in Icarus | @RST@ |
+| Time from en to dac_en with the clock running (ns) | at least 50 | RTL in Verilator | @DWELL@ |
+| Setup and hold slack at 100 MHz, slow and fast corners, 5% derate (ns) | at least 0 | routed sequencer | @SLACK@ |
 | Routing, DRC and antenna violations and unrouted nets | 0 | routed sequencer | 0 |
 | Order and timing errors of the kit cells at every corner | 0 | synthesised cells | 0 |
 
-The sleep current is the larger of two readings after 50 ns asleep, with the drive on and with it off. With the drive off it is 0.34 uA at ff_hot and agrees within 0.05 uA between two 49-period windows. With the drive on it is higher and still moves between the windows by more than 0.05 uA, which stands in signoff/pending. The supply power at tt is 285.9 mW at its worst, at 2.400 GHz, which is within its limit but 16 mW over the 270 mW budget, because the saturated stage at the code (1, 0) draws more. The tuned-load row misses at ss_cold and ss_hot: with the channel term the 50 ohm code delivers less than the codes that the detuned loads pick, and no 50 ohm code brings every corner within 1 dB (Tuner branches, The model at every corner). The unknown outputs after reset come from a reset held low from time zero in Icarus, which gives the flip-flops no edge (doc/failures.rst).
+The sleep current is the larger of two readings after 50 ns asleep, with the drive on and with it off. With the drive off it is 0.34 uA at ff_hot and agrees within 0.05 uA between two 49-period windows. With the drive on it is higher and still moves between the windows by more than 0.05 uA, which stands in signoff/pending. The supply power at tt is 285.9 mW at its worst, at 2.400 GHz, which is within its limit but 16 mW over the 270 mW budget, because the saturated stage at the code (1, 0) draws more. The tuned-load row misses at ss_cold and ss_hot: with the channel term the 50 ohm code delivers less than the codes that the detuned loads pick, and no 50 ohm code brings every corner within 1 dB (Tuner branches, The model at every corner).
 
 Plots, drawn by doc/plots.py and tables by doc/tables.py (`make plots RUN="..."`) from a whole sign-off run: output power against frequency at each corner (doc/pout_band.png), delivered power over the \|G\| = 0.5 circle untuned and tuned (doc/tuned_load.png), output power against time during wake-up (doc/wakeup_tt.png), the drain, cascode source and output waveforms at 2.44 GHz (doc/rf_tt.png), and the effective capacitance and Q of both tuner branches against control voltage (doc/branch_tt.png). doc/layout_pa_core.png shows the drawn core.
 
@@ -101,10 +102,10 @@ pa_core is drawn by layout/pa_core.py with klayout.db, every size a constant at 
 | vccd | supply | 1.62 to 1.98 V | sequencer, shifter inputs |
 | vss | ground | | |
 | clk | input | vccd | 100 MHz, may stop while clk_req is low |
-| clk_req | output | vccd | the clock must run within 20 ns of its rise |
-| rst_n | input | vccd | asynchronous reset, active low |
+| clk_req | output | vccd | high for en, busy or rst_n low; the clock must run within 20 ns of its rise |
+| rst_n | input | vccd | asynchronous reset, active low; its release is synchronised on the clock |
 | en | input | vccd | wake request |
-| tune1[4:0], tune2[4:0] | input | vccd | tuner codes, registered on clk |
+| tune1[4:0], tune2[4:0] | input | vccd | tuner codes, taken in BIAS and RUN and held through TUNE |
 | ready, busy | output | vccd | RUN reached, sequencer away from OFF |
 
 ## Sign-off
