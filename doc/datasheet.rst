@@ -138,7 +138,7 @@ en raises bias_en and clk_req at once through gates, so the bias generator start
      - 100 to 110
      - drv_en, ready
    * - output within 0.5 dB of its final value
-     - @WAKE@
+     - 137.7 to 142.2 over the corners (143.0 at the end codes, ss_hot), runs outside CI on the first-cut filter
      - 117.2 (ss_cold, one run outside CI)
      -
 

@@ -49,9 +49,9 @@ Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless 
 | Sequencer figure | Specification | Source | Value |
 |---|---|---|---|
 | Logic bench failures | 0 | RTL in Verilator | 0 |
-| Unknown output bits after reset | 0 | RTL in Icarus | @RST@ |
-| Time from en to dac_en with the clock running (ns) | at least 50 | RTL in Verilator | @DWELL@ |
-| Setup and hold slack at 100 MHz, slow and fast corners, 5% derate (ns) | at least 0 | routed sequencer | @SLACK@ |
+| Unknown output bits after reset | 0 | RTL in Icarus | 0 |
+| Time from en to dac_en with the clock running (ns) | at least 50 | RTL in Verilator | 50.7 |
+| Setup and hold slack at 100 MHz, slow and fast corners, 5% derate (ns) | at least 0 | routed sequencer | 0.65, 0.13 |
 | Routing, DRC and antenna violations and unrouted nets | 0 | routed sequencer | 0 |
 | Order and timing errors of the kit cells at every corner | 0 | synthesised cells | 0 |
 
