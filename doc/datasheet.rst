@@ -142,7 +142,7 @@ en raises bias_en and clk_req at once through gates, so the bias generator start
      - 117.2 (ss_cold, one run outside CI)
      -
 
-The drive is present throughout. The 5 dBm drive reaches the gate through the disabled driver, so once the bias is up the stage delivers output before RUN. @BIASOUT@
+The drive is present throughout. The 5 dBm drive reaches the gate through the disabled driver, so once the bias is up the stage delivers output before RUN. The output during BIAS and TUNE is read by ``make plots`` from the wakeup run at tt of the sign-off run named above.
 
 Tuner codes
 ~~~~~~~~~~~
