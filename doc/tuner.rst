@@ -183,44 +183,44 @@ Attempt 1 kept the gate area at l = 1 um (twice the fingers), which cuts the cha
 Transistor check
 ----------------
 
-The rf testbench ran at code (1, 0) and L0 = 2.5 nH on the extracted core, at 2.4, 2.44 and 2.4835 GHz, run ``signoff sim signoff/pa.toml rf --corner C -j 3 --out build/work/tuner/rf_final_C``. The kit's model has no channel resistance, so these figures stand beside the estimate without the channel term.
+The rf testbench ran at code (1, 0) and L0 = 2.5 nH on the extracted core and the class-F filter, at 2.4, 2.44 and 2.4835 GHz, in the CI run of commit f9531d0. The kit's model has no channel resistance, so these figures stand beside the estimate without the channel term.
 
-.. table:: rf testbench at the 50 ohm code
+.. table:: rf testbench at the 50 ohm code, CI run of commit f9531d0
 
    =======  ===============  ========  ===============  ===============
    Corner   Pout (dBm)       PAE (%)   H2 (dBc)         H3 (dBc)
    =======  ===============  ========  ===============  ===============
-   tt       18.92 to 19.23   27.9      -42.7 to -39.0   -60.7 to -59.0
-   ss_cold  17.73 to 18.39   28.0      -38.9 to -36.5   -48.3 to -42.5
-   ss_hot   16.21 to 16.59   21.9      -44.2 to -40.2   -66.3 to -64.9
-   ff_hot   19.24 to 19.46   24.7      -37.5 to -34.8   -65.0 to -61.4
+   tt       19.55 to 19.77   31.0      -41.5 to -39.6   -53.2 to -53.1
+   ss_cold  19.07 to 19.28   33.5      -55.3 to -49.8   -37.9 to -36.5
+   ss_hot   17.08 to 17.18   24.6      -46.4 to -45.4   -60.5 to -58.7
+   ff_hot   19.71 to 19.98   27.3      -38.5 to -36.4   -57.9 to -55.3
    =======  ===============  ========  ===============  ===============
 
-Both harmonics stay below -30 dBc at every corner. Output power at ss_hot keeps only 0.21 dB over 16 dBm, below the 16.5 dBm budget, and the estimate with the channel term puts it at about 14.4 dBm. The centre node of branch 2 stays at 0.06 V or higher at every corner with 3.4 V on rfout (run ``signoff sim signoff/pa.toml branch --corner tt,ss_cold,ss_hot,ff_hot -j 3 --samples 0 --out build/work/tuner/branch_final``). The 50 ohm swing on rfout now reaches 3.0 V, so a detuned load carries more than the 3.4 V of that check.
+Both harmonics stay below -30 dBc at every corner. Output power at ss_hot keeps 1.08 dB over 16 dBm and 0.58 dB over the 16.5 dBm budget, and the estimate with the channel term puts it at about 15.0 dBm. The centre node of branch 2 stays at 0.06 V or higher at every corner with 3.4 V on rfout (row centre_node_low). The 50 ohm swing on rfout reaches about 3.0 V at tt, so a detuned load carries more than the 3.4 V of that check.
 
 The model at every corner
 -------------------------
 
 The sign-off judges the tuner on the model (model/), which rebuilds every table above from block simulations at the run's corner: seven load-pull points of the chain with a fitted drain model in place of the grid, the branches over 15 controls and 4 RF amplitudes with their amplitudes solved at each load, the DAC outputs at all 32 codes, and the channel term. The row tuned_load takes the distance of the best power from the 50 ohm figure on either side.
 
-.. table:: The model in the CI run of commit 3a646fd, code (1, 0)
+.. table:: The model in the CI run of commit f9531d0, code (1, 0)
 
    =======  =============  =================  ===================  =====================
    Corner   Distance (dB)  Worst angle (deg)  50 ohm figure (dBm)  Without channel (dBm)
    =======  =============  =================  ===================  =====================
-   tt       0.82           0                  17.84                19.48
-   ss_cold  1.83           45                 16.22                18.35
-   ss_hot   1.07           225                15.03                16.67
-   ff_hot   0.90           135                18.54                19.81
+   tt       0.91           0                  18.31                19.99
+   ss_cold  1.39           0                  17.31                19.42
+   ss_hot   1.06           315                15.67                17.36
+   ff_hot   0.66           180                18.86                20.19
    =======  =============  =================  ===================  =====================
 
-The last column is the model of the agree bench, which leaves the channel term out, and it lies within 0.21 to 0.44 dB of the whole macro on transistors (row agreement). With the channel term every load of magnitude 0.5 gets more power from its best code than the 50 ohm code delivers, so the distance is an excess at every corner. The channel term costs the 50 ohm code about 1.6 dB, because code (1, 0) holds both branches in inversion, where the channel resistance is largest, while the detuned loads pick depletion-side codes.
+The last column is the model of the agree bench, which leaves the channel term out, and it lies within 0.21 to 0.33 dB of the whole macro on transistors (row agreement). With the first-cut filter the distances were 0.82, 1.83, 1.07 and 0.90 dB (CI run of commit 3a646fd). The channel term costs the 50 ohm code about 1.7 dB, because code (1, 0) holds both branches in inversion, where the channel resistance is largest, while the detuned loads pick depletion-side codes.
 
-The choice of the 50 ohm code decides the figure. ``python3 -m model.codes`` reads the same run's tables of every code at every load (model_surface.csv of each model run) and gives the distance of every possible 50 ohm code. The best code at 50 ohm ((23, 25) at tt, 1.67 dB above (1, 0)) leaves the detuned loads up to 2.07 dB short at tt and 2.16 dB at ss_cold. The code with the smallest distance differs at each corner ((2, 13) at tt with 0.61 dB, (8, 21) at ss_cold with 0.69 dB), and the best single code for every corner, (4, 31), still comes to 1.07 dB at ss_cold. No code therefore meets the row at every corner, and none of these codes meets the harmonic rule. The row stands in signoff/pending with these figures.
+The choice of the 50 ohm code decides the figure. ``python3 -m model.codes`` reads the same run's tables of every code at every load (model_surface.csv of each model run) and gives the distance of every possible 50 ohm code. On the class-F filter the best code at 50 ohm ((23, 31) at tt, 1.65 dB above (1, 0)) leaves the detuned loads up to 2.16 dB short at tt, but the single code (2, 15) brings every corner within 0.84 dB (0.84, 0.84, 0.79 and 0.81 dB at tt, ss_cold, ss_hot and ff_hot), where the first-cut filter left 1.07 dB at best. That code lies outside the harmonic rule of this cut, whose choice among the codes also depends on the output harmonics on transistors, so the code stays (1, 0) and the row stands in signoff/pending.
 
 Limits of this cut
 ------------------
 
-The harmonic rule and the 50 ohm output power cannot both be met by these branches. The rule allows only the inversion end, where the branches carry their largest capacitance and, with the channel term, a Q near 5. The depletion end would need the channel well below threshold over the whole RF swing, which the gate bias at vdd does not give at 0.95 vdd. The estimate's 50 ohm figure at ss_hot was 16.26 dBm without the channel term and 14.38 dBm with it, and the model's is 16.67 and 15.03 dBm, against 16 dBm.
+The harmonic rule and the 50 ohm output power cannot both be met by these branches. The rule allows only the inversion end, where the branches carry their largest capacitance and, with the channel term, a Q near 5. The depletion end would need the channel well below threshold over the whole RF swing, which the gate bias at vdd does not give at 0.95 vdd. On the class-F filter the estimate's 50 ohm figure at ss_hot is 16.91 dBm without the channel term and 15.04 dBm with it, and the model's is 17.36 and 15.67 dBm, against 16 dBm.
 
-The load-pull grid does not cover every impedance that the codes present. At ss_hot up to 124 of the 1024 codes fall outside it at the 69 + j65 ohm load, which the estimate counts as unavailable.
+The load-pull grid does not cover every impedance that the codes present. On the class-F filter's grid at ss_hot up to 124 of the 1024 codes fall outside it at the 69 + j65 ohm load, which the estimate counts as unavailable.

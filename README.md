@@ -14,37 +14,40 @@ This is a hard macro that delivers 16 dBm at 2.400 to 2.4835 GHz into an antenna
 
 ## Results
 
-Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless the row says otherwise. They come from the run `signoff run signoff/pa.toml` inside `.ci/run` on a clean clone of commit 3a646fd (the CI run), in which pa_core is its merged extraction and every other block its schematic. The stress rows come from the same run and from `make stress`, and the end-code wake-up at ss_cold from `signoff sim signoff/pa.toml wakeup_codes --corner ss_cold` with the codes and angle of the row wakeup_end_codes. Rows still open are listed in signoff/pending, which CI prints. doc/datasheet.rst gives every row of the sign-off with its worst figure.
+Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless the row says otherwise. They come from the run `signoff run signoff/pa.toml` inside `.ci/run` on a clean clone of commit f9531d0 (the CI run), in which pa_core is its merged extraction and every other block its schematic, and the core's own row from `signoff run signoff/pa_core.toml` in the same run. Rows still open are listed in signoff/pending, which CI prints. doc/datasheet.rst gives every row of the sign-off with its worst figure.
 
 | Figure | Specification | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| Output power after wake-up (dBm) | at least 16 | extracted core | 19.11 | 18.13 | 16.46 | 19.38 |
-| Output power, 2.400 to 2.4835 GHz (dBm) | at least 16 | extracted core | 18.92 | 17.73 | 16.21 | 19.24 |
-| PAE (%) | at least 15 | extracted core | 27.9 | 28.0 | 21.9 | 24.7 |
-| 2nd harmonic, worst over the band (dBc) | at most -25 | extracted core | -39.0 | -36.5 | -40.2 | -34.8 |
-| 3rd harmonic, worst over the band (dBc) | at most -25 | extracted core | -59.0 | -42.5 | -64.9 | -61.4 |
-| Supply power, both supplies (mW) | at most 300 at tt | extracted core | 280.4 | 220.3 | 187.7 | 337.0 |
-| Wake-up time (ns) | at most 200 | extracted core | 127.5 | 127.9 | 132.4 | 126.6 |
-| Wake-up time at the end codes (ns) | at most 200 | extracted core | | 129.1 | 133.2 | |
-| Sleep current, both supplies (uA) | at most 10 at ff_hot | extracted core | 0.06 | 0.03 | 0.28 | 1.81 |
-| Tuned-load distance, \|G\| = 0.5 (dB) | at most 1 | model | 0.82 | 1.83 | 1.07 | 0.90 |
-| Tuned-load distance, 5 mismatch samples (dB) | at most 1 | model | 0.75 to 0.85 | | | |
-| 50 ohm output with the channel term (dBm) | at least 16 at tt (own row) | model | 17.84 | 16.22 | 15.03 | 18.54 |
-| Model against transistors at 50 ohm (dB) | at most 1 | model, extracted core | 0.37 | 0.23 | 0.21 | 0.44 |
-| Small-signal gain, compression at 5 dBm (dB) | | model | 20.5, 8.0 | 20.3, 9.3 | 17.4, 7.6 | 20.5, 7.4 |
-| PAE into 150 ohm with the model's code (31, 28) (%) | at least 15 at tt (stretch) | extracted core | 22.1 | | | |
-| Gate-oxide and gate-source voltage, eight loads (V) | at most 5.5 | extracted core, make stress | | | | 4.82 |
-| Drain-source voltage, eight loads (V) | at most 10.5 | extracted core, make stress | | | | 4.18 |
-| Lowest n+ node, eight loads (V) | at least -0.3 | extracted core, make stress | | | | -0.12 |
-| Drain fundamental (dBm) | | extracted core | 20.70 | 19.73 | 18.07 | 20.94 |
-| Filter and tuner loss (dB) | | extracted core | 1.59 | 1.62 | 1.61 | 1.57 |
-| Gate swing, peak to peak (V) | | extracted core | 2.89 | 2.73 | 2.47 | 2.92 |
-| Driver input DC level (V) | | extracted core | 1.54 | 1.41 | 1.39 | 1.68 |
+| Output power after wake-up (dBm) | at least 16 | extracted core | 19.67 | 19.18 | 17.15 | 19.87 |
+| Output power, 2.400 to 2.4835 GHz (dBm) | at least 16 | extracted core | 19.55 | 19.07 | 17.08 | 19.71 |
+| PAE (%) | at least 15 | extracted core | 31.0 | 33.5 | 24.6 | 27.3 |
+| 2nd harmonic, worst over the band (dBc) | at most -25 | extracted core | -39.6 | -49.8 | -45.4 | -36.4 |
+| 3rd harmonic, worst over the band (dBc) | at most -25 | extracted core | -53.1 | -36.5 | -58.7 | -55.3 |
+| Supply power, both supplies (mW) | at most 300 at tt | extracted core | 288.7 | 237.5 | 197.7 | 343.2 |
+| Wake-up time (ns) | at most 200 | extracted core | 139.3 | 140.6 | 145.5 | 138.5 |
+| Wake-up time at the end codes (ns) | at most 200 | extracted core | | | 146.3 | |
+| Sleep current, both supplies (uA) | at most 10 at ff_hot | extracted core | 0.20 | 0.38 | 0.39 | 1.87 |
+| Tuned-load distance, \|G\| = 0.5 (dB) | at most 1 | model | 0.91 | 1.39 | 1.06 | 0.66 |
+| Tuned-load distance, 5 mismatch samples (dB) | at most 1 | model | 0.87 to 0.94 | | | |
+| 50 ohm output with the channel term (dBm) | at least 16 at tt (own row) | model | 18.31 | 17.31 | 15.67 | 18.86 |
+| Model against transistors at 50 ohm (dB) | at most 1 | model, extracted core | 0.31 | 0.24 | 0.21 | 0.33 |
+| Small-signal gain, compression at 5 dBm (dB) | | model | 20.8, 7.8 | 20.6, 8.6 | 17.7, 7.2 | 20.8, 7.2 |
+| PAE into 150 ohm with the model's code (31, 30) (%) | at least 15 at tt (stretch) | extracted core | 24.5 | | | |
+| Gate-oxide and gate-source voltage, stress row case (V) | at most 5.5 | extracted core | | | | 4.86 |
+| Drain-source voltage, stress row case (V) | at most 10.5 | extracted core | | | | 4.79 |
+| Lowest n+ node, stress row case (V) | at least -0.3 | extracted core | | | | -0.17 |
+| Drain impedance at 2f0 over Re Z(f0) | at most 0.1 (own row) | extracted core | 0.066 | 0.186 | 0.184 | 0.169 |
+| Drain impedance at 3f0 over Re Z(f0) | at least 5 (own row) | extracted core | 10.4 | 7.07 | 6.10 | 7.95 |
+| Drain fundamental (dBm) | | extracted core | 21.51 | 21.07 | 19.04 | 21.66 |
+| Drain voltage 2nd, 3rd harmonic (dBc) | | extracted core | -33.8, -11.6 | -25.1, -11.2 | -25.7, -14.4 | -27.9, -11.4 |
+| Filter and tuner loss (dB) | | extracted core | 1.84 | 1.88 | 1.89 | 1.80 |
+| Gate swing, peak to peak (V) | | extracted core | 3.01 | 2.83 | 2.58 | 3.08 |
+| Driver input DC level (V) | | extracted core | 1.56 | 1.43 | 1.42 | 1.69 |
 | DAC buffer phase margin, worst (deg) | at least 60 | schematic | 72.2 | 71.5 | 72.3 | 72.3 |
 | Control settling to 2 LSB (ns) | budget 50 | schematic, extracted branches | 31.8 | 45.6 | 40.3 | 32.1 |
-| Bias start-up (ns) | at most 100 | schematic | 22.3 | 35.3 | 30.2 | 16.2 |
-| vg settled on its decap (ns) | budget 40 | schematic | 23.5 | 35.5 | 33.0 | 17.3 |
-| Core drain power, core alone (dBm) | at least 17 | Magic extraction (signoff/pa_core.toml) | 19.17 | 18.87 | 17.64 | 19.17 |
+| Bias start-up (ns) | at most 100 | schematic | 22.5 | 35.6 | 30.4 | 16.3 |
+| vg settled on its decap (ns) | budget 40 | schematic | 23.7 | 35.7 | 33.2 | 17.5 |
+| Core drain power, core alone (dBm) | at least 17.3 (own row) | Magic extraction (signoff/pa_core.toml) | 21.50 | 21.04 | 19.08 | 21.68 |
 
 | Sequencer figure | Specification | Source | Value |
 |---|---|---|---|
@@ -55,9 +58,9 @@ Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless 
 | Routing, DRC and antenna violations and unrouted nets | 0 | routed sequencer | 0 |
 | Order and timing errors of the kit cells at every corner | 0 | synthesised cells | 0 |
 
-The sleep current is the larger of two readings after 50 ns asleep, with the drive on and with it off. With the drive off it is 0.34 uA at ff_hot and agrees within 0.05 uA between two 49-period windows. With the drive on it is higher and still moves between the windows by more than 0.05 uA, which stands in signoff/pending. The supply power at tt is 285.9 mW at its worst, at 2.400 GHz, which is within its limit but 16 mW over the 270 mW budget, because the saturated stage at the code (1, 0) draws more. The tuned-load row misses at ss_cold and ss_hot: with the channel term the 50 ohm code delivers less than the codes that the detuned loads pick, and no 50 ohm code brings every corner within 1 dB (Tuner branches, The model at every corner).
+The sleep current is the larger of two readings after 50 ns asleep, with the drive on and with it off. With the drive off it is 0.35 uA at ff_hot and agrees within 0.05 uA between two 49-period windows. With the drive on it is higher and still moves between the windows by more than 0.05 uA, which stands in signoff/pending. The supply power at tt is 293.8 mW at its worst, at 2.400 GHz, within its limit, and 288.7 mW at 2.44 GHz, 3.7 mW over the 285 mW budget, because the drain is set slightly inductive for the tuned-load rows (doc/filter.rst, Sizing). The stress rows are the worst cases that ``make stress`` found over the eight loads on the first-cut filter, and the sweep was not repeated on the class-F filter. The tuned-load row misses at ss_cold and ss_hot: with the channel term the 50 ohm code delivers less than the codes that the detuned loads pick (Tuner branches, The model at every corner). The 2nd-harmonic short at the drain misses at the slow and fast corners, because every kit capacitor moves with the cap corner (doc/filter.rst).
 
-Plots, drawn by doc/plots.py and tables by doc/tables.py (`make plots RUN="..."`) from a whole sign-off run: output power against frequency at each corner (doc/pout_band.png), delivered power over the \|G\| = 0.5 circle untuned and tuned (doc/tuned_load.png), output power against time during wake-up (doc/wakeup_tt.png), the drain, cascode source and output waveforms at 2.44 GHz (doc/rf_tt.png), and the effective capacitance and Q of both tuner branches against control voltage (doc/branch_tt.png). doc/layout_pa_core.png shows the drawn core.
+Plots, drawn by doc/plots.py, tables by doc/tables.py and the power-path table by layout/power_path.py (`make plots RUN="..." RUN_DIR=...`) from a whole sign-off run, the CI run above: output power against frequency at each corner (doc/pout_band.png), delivered power over the \|G\| = 0.5 circle untuned and tuned (doc/tuned_load.png), output power against time during wake-up (doc/wakeup_tt.png), the drain, cascode source and output waveforms at 2.44 GHz (doc/rf_tt.png), and the effective capacitance and Q of both tuner branches against control voltage (doc/branch_tt.png). doc/layout_pa_core.png shows the drawn core.
 
 ## Output-power margin
 
@@ -157,12 +160,14 @@ CPU time of single runs on this machine (ngspice on one thread), timed with `tim
 
 | Bench | Runs in the sign-off | CPU time per run |
 |---|---|---|
-| wakeup, wakeup_codes | 4 and 1 | 14.7 min (ss_cold); 11.5 to 14 min (wakeup_codes at ss_hot in the CI runs) |
+| wakeup, wakeup_codes | 4 and 1 | 4.5 to 5.3 min alone at each corner with the 290 ns run (signoff sim, one run at a time); 14.7 min (ss_cold) and 11.5 to 14 min (wakeup_codes at ss_hot) in earlier CI runs with every core busy |
 | sleep | 4 | 5.8 min (ff_hot) |
 | rf, stress | 12 and 2 | 3.7 min (rf at ss_hot, 90 ns, timed before the core was drawn; the runs now stop at 52 ns) |
 | model | 4 and 5 mismatch samples | 2.1 min alone at tt, 2.3 to 3.7 min in the CI run |
 | agree, load150 | 4 and 1 | 4.4 to 6.3 min in the CI run (the model and one rf run) |
 | logic, flow | 1 and 1 | 0.5 min, 1.6 min |
+| drain_z | 4 | 10 s (tt, the whole macro's operating point and three AC sweeps) |
+| core (signoff/pa_core.toml) | 4 | 35 s (tt, Magic's one device a finger) |
 | chain deck of the extracted core (scratch) | | 5 s merged, 94 s one device a finger |
 
-`.ci/run` on a clean clone of commit 3a646fd with an empty HOME, and a copy of the shared folder beside it, took 35.8 minutes on 8 cores and 242 CPU-minutes (`make check` 2137 s), over the 30-minute aim; the two runs before it, of commits c80cc7d and 90ca79f with the same figures, took 32.9 and 33.8 minutes. The wake-up runs set the length. The four wake-up runs of the locked rows take 15 to 19 minutes each when all 8 cores are busy, signoff starts the runs of the project's own rows only after every run of the locked rows, and the end-code run (row wakeup_end_codes) then takes another 11.5 to 14 minutes, so its start at about 19 minutes and its length give the run's end. The model, agree and load150 runs add about 48 CPU-minutes to the locked rows. The awake and chain runs were shortened from 90 and 60 ns to 52 ns and the model's chain points share one ngspice process, and a 16 ps step for the end-code run gave the same wake time and no shorter run (doc/failures.rst). On 2 cores the same 242 CPU-minutes come to about two hours at most.
+`.ci/run` on a clean clone of commit f9531d0 with an empty HOME, PYTHON_EXE unset and a copy of the shared folder beside it took 12.8 minutes on 8 cores (`make check` 758 s), within the 30-minute aim, while no other work ran on the machine. Earlier CI runs of commits 3a646fd, 90ca79f and c80cc7d took 32.9 to 35.8 minutes with the wake-up runs at 15 to 19 minutes each, and the CPU time of each run was not recorded in the CI run of f9531d0, so the two are not compared run for run here. The longest runs of the sign-off are still the wake-up runs (doc/failures.rst, Sign-off run time).
