@@ -108,7 +108,7 @@ Operation
 Wake-up
 ~~~~~~~
 
-en raises bias_en and clk_req at once through gates, so the bias generator starts while the host restarts the clock. en then passes two flip-flops, and the sequencer steps through BIAS (three cycles) and TUNE (five cycles) to RUN. When en falls, drv_en drops on the first synchronised edge, dac_en two cycles later and bias_en two cycles after that. clk_req is also high while rst_n is low, so the flip-flops clear on the clock even when the reset has been low since power-up. The table gives the times with the clock stopped until 20 ns after en and, in the second column, with the clock already running, which is the shortest case for the bias.
+en raises bias_en and clk_req at once through gates, so the bias generator starts while the host restarts the clock. en then passes two flip-flops, and the sequencer steps through BIAS (three cycles) and TUNE (five cycles) to RUN. When en falls, drv_en drops on the first synchronised edge, dac_en two cycles later and bias_en two cycles after that. clk_req is also high while rst_n is low, so the flip-flops clear on the clock even when the reset has been low since power-up. The table gives the times with the clock stopped until 20 ns after en and, in the second column, with the clock already running. dac_en follows en by at least 50 ns whenever en rises with clk_req low. When en rises again while clk_req is still high after a pulse of en, the BIAS step may already be counting, so dac_en can follow the last rise of bias_en by the three BIAS cycles alone (about 30 ns), which fails the 50 ns of logic_bias_dwell.
 
 .. list-table::
    :header-rows: 1

@@ -232,7 +232,7 @@ The built macro was read as a whole, with the extracted core's drain impedance t
    * - 43
      - high
      - With the clock already running when en rises, dac_en came 40 ns after en, 4.5 ns after bias start-up at ss_cold (35.3 ns).
-     - BIAS lasts three cycles, so dac_en comes at least 50 ns after en. RUN is 120 ns after en with a stopped clock.
+     - BIAS lasts three cycles, so dac_en comes at least 50 ns after an en that rises with clk_req low. RUN is 120 ns after en with a stopped clock.
      - logic_bias_dwell (running-clock section of the logic bench, 50.7 ns). A wake-up run at ss_cold with the clock running, outside CI (dac_en 50.8 ns after en, vg within 1% at 36.7 ns).
    * - 44
      - medium
@@ -254,3 +254,8 @@ The built macro was read as a whole, with the extracted core's drain impedance t
      - The datasheet's tables, generated from the CI run of commit c80cc7d, had their first line changed to name the run of commit 3a646fd without being generated again, the plots were drawn before that run existed, and ``make plots`` did not pass the run's name to the plots.
      - ``make plots RUN=... RUN_DIR=...`` passes the run's name and folder to doc/plots.py, doc/tables.py and layout/power_path.py. Each table names its run in its first line and each PNG in its metadata, the datasheet's captions name the same run, and no document says a figure is unchanged between runs without a comparison of their records.
      - The generated tables and PNGs of the datasheet, each naming the CI run they came from.
+   * - 48
+     - low
+     - en high 131.3 to 141.0 ns and again from 151.3 ns, clock running: dac_en follows the last rise of bias_en by 30.7 ns.
+     - None. The datasheet states the condition.
+     - The same sequence on the RTL in Icarus, outside CI.

@@ -382,7 +382,7 @@ module wake_seq_check;
         wait_asleep();
     endtask
 
-    // a wake with the clock already running, the shortest case for the bias dwell
+    // a wake with the clock already running and clk_req low when en rises
     // the sequencer counts from the first rising edge after en, so dac_en comes 50 ns and
     // ready 100 ns after that edge, and dac_en must never come sooner than 50 ns after en
     realtime dac_rise_at = 0.0;

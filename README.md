@@ -30,7 +30,7 @@ Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless 
 | Tuned-load distance, \|G\| = 0.5 (dB) | at most 1 | model | 0.91 | 1.39 | 1.06 | 0.66 |
 | Tuned-load distance, 5 mismatch samples (dB) | at most 1 | model | 0.87 to 0.94 | | | |
 | 50 ohm output with the channel term (dBm) | at least 16 at tt (own row) | model | 18.31 | 17.31 | 15.67 | 18.86 |
-| Model against transistors at 50 ohm (dB) | at most 1 | model, extracted core | 0.31 | 0.24 | 0.21 | 0.33 |
+| Model without the channel term against transistors at 50 ohm (dB) | at most 1 | model, extracted core | 0.31 | 0.24 | 0.21 | 0.33 |
 | Small-signal gain, compression at 5 dBm (dB) | | model | 20.8, 7.8 | 20.6, 8.6 | 17.7, 7.2 | 20.8, 7.2 |
 | PAE into 150 ohm with the model's code (31, 30) (%) | at least 15 at tt (stretch) | extracted core | 24.5 | | | |
 | Gate-oxide and gate-source voltage, stress row case (V) | at most 5.5 | extracted core | | | | 4.86 |
@@ -53,7 +53,7 @@ Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless 
 |---|---|---|---|
 | Logic bench failures | 0 | RTL in Verilator | 0 |
 | Unknown output bits after reset | 0 | RTL in Icarus | 0 |
-| Time from en to dac_en with the clock running (ns) | at least 50 | RTL in Verilator | 50.7 |
+| Time from en to dac_en with the clock running, en rising with clk_req low (ns) | at least 50 | RTL in Verilator | 50.7 |
 | Setup and hold slack at 100 MHz, slow and fast corners, 5% derate (ns) | at least 0 | routed sequencer | 0.65, 0.13 |
 | Routing, DRC and antenna violations and unrouted nets | 0 | routed sequencer | 0 |
 | Order and timing errors of the kit cells at every corner | 0 | synthesised cells | 0 |
