@@ -1,10 +1,12 @@
-* whole macro from sleep with the sequencer rtl acting; the deck gives f0, code1, code2 and the load on rfout
+* whole macro from sleep with the sequencer rtl acting; the deck gives f0, code1, code2, en (ens through
+* the source ven, first rise at t_en), the run's length t_stop and the load on rfout
 .param t_en=10n
 * the host restarts clk 20 ns after clk_req, the latest the macro allows
 .param t_clk={t_en+21n}
 .csparam f_rf={f0}
 .csparam vccd_v={vccd}
 .csparam t_clk_s={t_clk}
+.csparam t_stop_s={t_stop}
 
 * supplies through their leads
 vsup vsup 0 {vdd}
@@ -21,7 +23,6 @@ rsrc src rfin 50
 * host logic through 1 kohm with 100 ps edges
 vrst rsts 0 pwl(0 0 2n 0 2.1n {vccd})
 rrst rsts rst_n 1k
-ven ens 0 pwl(0 0 {t_en} 0 {t_en+100p} {vccd})
 ren ens en 1k
 * the host clock still runs at power-up and gives one edge in reset, which clears the rtl's flops
 * before it stops with clk_req
@@ -39,29 +40,28 @@ xseq clk rst_n en tune1_0 tune1_1 tune1_2 tune1_3 tune1_4 tune2_0 tune2_1 tune2_
 * macro
 xtop rfin rfout vdd 0 vccd bias_en dac_en drv_en
 + code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4 pa_top
-.save v(rfout) v(en) v(clk_req) v(ready)
+.save v(rfout) v(en) v(clk_req) v(ready) v(bias_en)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* 290 ns keeps the settling check's earlier window about 60 ns past RUN, because a run of 280 ns
-* read 0.117 dB of drift there at ss_hot
-tran 8p 290n 0 8p
+tran 8p $&t_stop_s 0 8p
 
 * the clock must not start before the host has seen clk_req for 20 ns
-* clk_req is also high in reset, so its last rise is the one that en gives
+* clk_req is also high in reset, so its last rise before the clock starts is the one that en gives
 let half = $&vccd_v/2
 let t_req = -1
-meas tran t_req when v(clk_req)=half rise=last
+meas tran t_req when v(clk_req)=half rise=last to=$&t_clk_s
 let early = $&t_clk_s - 20n
 if t_req gt 0 & t_req le early
   linearize
   let vout = v(rfout)
   let en = v(en)
+  let bias_en = v(bias_en)
   let vccd = 0*time + $&vccd_v
   let freq_hz = 0*time + $&f_rf
-  wrdata wakeup.dat vout en vccd freq_hz
+  wrdata wakeup.dat vout en bias_en vccd freq_hz
 else
   echo "Error: clk_req did not rise 20 ns before the clock started"
 end

@@ -3,6 +3,7 @@
     python3 -m measure rf RUN_DIR       reads RUN_DIR/awake.dat
     python3 -m measure stress RUN_DIR   reads RUN_DIR/awake.dat
     python3 -m measure wakeup RUN_DIR   reads RUN_DIR/wakeup.dat
+    python3 -m measure rewake RUN_DIR   reads RUN_DIR/wakeup.dat, timing the wake after the last rise of en
     python3 -m measure branch RUN_DIR   reads RUN_DIR/branch*_x*, writes RUN_DIR/branch.csv and branch_large.csv
 
 RUN_DIR defaults to $SIGNOFF_DIR. Each figure is printed as 'name = value'.
@@ -73,11 +74,11 @@ def stress_figures(data):
     return figures
 
 
-def wake_from(data):
+def wake_from(data, last_edge=False):
     """Wake time (s) and final squared output amplitude (V^2) of a wake-up run."""
     threshold = single(data, "vccd") / 2.0
     return wake.wake_time(column(data, "time"), column(data, "vout"), column(data, "en"),
-                          single(data, "freq_hz"), threshold)
+                          single(data, "freq_hz"), threshold, last_edge)
 
 
 def wakeup_figures(data):
@@ -85,6 +86,21 @@ def wakeup_figures(data):
     return {
         "pout_dbm": rf.dbm(final / (2.0 * LOAD_OHM)),
         "t_wake_ns": t_wake * 1e9,
+    }
+
+
+def rewake_figures(data):
+    """Second wake after a sleep, timed from the last rise of en, and how long bias_en was low before it."""
+    time = column(data, "time")
+    threshold = single(data, "vccd") / 2.0
+    bias_en = column(data, "bias_en")
+    t_rise = wake.crossing(time, bias_en, threshold, rising=True, last=True)
+    t_fall = wake.crossing(time, bias_en, threshold, rising=False, last=True, before=t_rise)
+    t_wake, final = wake_from(data, last_edge=True)
+    return {
+        "pout_dbm": rf.dbm(final / (2.0 * LOAD_OHM)),
+        "t_wake_ns": t_wake * 1e9,
+        "sleep_ns": (t_rise - t_fall) * 1e9,
     }
 
 
@@ -121,8 +137,10 @@ def branch_figures(folder):
     return figures
 
 
-BENCHES = {"rf": rf_figures, "stress": stress_figures, "wakeup": wakeup_figures, "wakeup_codes": wakeup_codes_figures, "branch": branch_figures}
-WAVEFORMS = {"rf": "awake.dat", "stress": "awake.dat", "wakeup": "wakeup.dat", "wakeup_codes": "wakeup.dat"}
+BENCHES = {"rf": rf_figures, "stress": stress_figures, "wakeup": wakeup_figures, "wakeup_codes": wakeup_codes_figures,
+           "rewake": rewake_figures, "branch": branch_figures}
+WAVEFORMS = {"rf": "awake.dat", "stress": "awake.dat", "wakeup": "wakeup.dat", "wakeup_codes": "wakeup.dat",
+             "rewake": "wakeup.dat"}
 
 
 def main(argv):

@@ -24,16 +24,21 @@ def envelope(time, vout, frequency, start):
     return ends, amplitudes
 
 
-def crossing(time, signal, level, rising=True):
-    """First time the signal crosses level in the given direction, interpolated."""
+def crossing(time, signal, level, rising=True, last=False, before=None):
+    """First (or last) time the signal crosses level in the given direction, interpolated.
+
+    With before set, only crossings that start before that time count.
+    """
     above = signal > level
     if rising:
         hits = np.nonzero(~above[:-1] & above[1:])[0]
     else:
         hits = np.nonzero(above[:-1] & ~above[1:])[0]
+    if before is not None:
+        hits = hits[time[hits] < before]
     if hits.size == 0:
         raise MeasureError(f"the signal never {'rises' if rising else 'falls'} through {level:g}")
-    index = hits[0]
+    index = hits[-1] if last else hits[0]
     t0, t1 = time[index], time[index + 1]
     y0, y1 = signal[index], signal[index + 1]
     return t0 + (level - y0) * (t1 - t0) / (y1 - y0)
@@ -47,15 +52,16 @@ def final_power(amplitudes, last):
     return float(np.mean(amplitudes[first:last + 1] ** 2))
 
 
-def wake_time(time, vout, enable, frequency, threshold):
+def wake_time(time, vout, enable, frequency, threshold, last_edge=False):
     """Time from enable crossing threshold to the last period whose amplitude lies
-    outside 0.5 dB of the final value.
+    outside 0.5 dB of the final value. With last_edge, the time runs from the last
+    rising edge of enable, for a wake that follows an earlier wake and a sleep.
 
     The final value is the mean power over the last 8 periods; it must agree
     within 0.1 dB with the mean over the 8 periods that end 100 ns earlier,
     otherwise the output is still drifting and no wake time is given.
     """
-    t_enable = crossing(time, enable, threshold, rising=True)
+    t_enable = crossing(time, enable, threshold, rising=True, last=last_edge)
     ends, amplitudes = envelope(time, vout, frequency, t_enable)
 
     last = len(ends) - 1

@@ -171,6 +171,68 @@ class WakeTest(unittest.TestCase):
         self.assertAlmostEqual(t_wake * 1e9, 176.0, delta=1.5)
 
 
+class RewakeTest(unittest.TestCase):
+
+    @staticmethod
+    def columns(sleep_from=None, sleep_to=None, stop=700e-9):
+        # en high 20 to 250 ns and again from 380 ns; bias_en follows en, low from 310 ns until en returns
+        time = grid(stop)
+        en = np.where((time >= 20e-9) & (time < 250e-9) | (time >= 380e-9), 1.8, 0.0)
+        low_from = 310e-9 if sleep_from is None else sleep_from
+        low_to = 380e-9 if sleep_to is None else sleep_to
+        bias_en = np.where((time >= 20e-9) & ((time < low_from) | (time >= low_to)), 1.8, 0.0)
+        # first wake settles 100 ns after its en, the second 140 ns after its en
+        amplitude = np.where((time >= 120e-9) & (time < 260e-9) | (time >= 520e-9), 2.0, 0.0)
+        vout = amplitude * np.sin(2 * math.pi * F0 * time)
+        ones = np.ones_like(time)
+        return {"time": time, "vout": vout, "en": en, "bias_en": bias_en,
+                "vccd": 1.8 * ones, "freq_hz": F0 * ones}
+
+    def run_cli(self, columns):
+        with tempfile.TemporaryDirectory() as folder:
+            write_wrdata(os.path.join(folder, "wakeup.dat"), columns)
+            return subprocess.run([sys.executable, "-m", "measure", "rewake", folder],
+                                  cwd=ROOT, capture_output=True, text=True)
+
+    def test_second_wake_from_the_last_rise_of_en(self):
+        data = self.columns()
+        t_wake, _ = wake.wake_time(data["time"], data["vout"], data["en"], F0, 0.9, last_edge=True)
+        self.assertAlmostEqual(t_wake * 1e9, 140.0, delta=0.5)
+        # timed from the first rise the same run reads 500 ns
+        t_first, _ = wake.wake_time(data["time"], data["vout"], data["en"], F0, 0.9)
+        self.assertAlmostEqual(t_first * 1e9, 500.0, delta=0.5)
+
+    def test_cli_prints_sleep_and_wake(self):
+        result = self.run_cli(self.columns())
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["t_wake_ns"]), 140.0, delta=0.5)
+        self.assertAlmostEqual(float(figures["sleep_ns"]), 70.0, delta=0.1)
+        self.assertAlmostEqual(float(figures["pout_dbm"]), 16.02, delta=0.02)
+
+    def test_sleep_is_the_low_time_before_the_last_rise(self):
+        # a short sleep and a long one give their own lengths, not each other's
+        for low_from, expected in ((370e-9, 10.0), (290e-9, 90.0)):
+            with self.subTest(expected=expected):
+                result = self.run_cli(self.columns(sleep_from=low_from))
+                self.assertEqual(result.returncode, 0, result.stderr)
+                figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+                self.assertAlmostEqual(float(figures["sleep_ns"]), expected, delta=0.1)
+
+    def test_no_sleep_or_no_bias_en_fails(self):
+        awake = self.columns()
+        awake["bias_en"] = np.where(awake["time"] >= 20e-9, 1.8, 0.0)
+        result = self.run_cli(awake)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("never falls", result.stderr)
+        missing = self.columns()
+        del missing["bias_en"]
+        result = self.run_cli(missing)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("no vector", result.stderr)
+        self.assertNotIn("=", result.stdout)
+
+
 class InputTest(unittest.TestCase):
 
     def test_bad_files_fail(self):
