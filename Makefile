@@ -9,6 +9,7 @@ all: rtl
 include rtl/rtl.mk
 include benches/crossings.mk
 include benches/stress.mk
+include benches/rewake.mk
 include layout/layout.mk
 include model/model.mk
 

@@ -38,7 +38,7 @@ xmb1 ib1 vnb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xmb2 ib2 vnb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to mn4
 
 * replica feed
-* the replica runs at 210 uA so that vg settles on its decap in a few tens of ns without the boost, which ends long before a slow supply ramp does
+* the replica runs at 210 uA so that vg keeps up with a slow supply ramp, which outlasts the boost
 xmn3 vd3 vn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=58.5 l=0.5 nf=9 ad=9.425 as=9.425 pd=67.9 ps=67.9 $ 11.7 times mn1, sets the 210 uA of the replica
 xmc3 vpb vc vd3 vss sky130_fd_pr__nfet_g5v0d10v5 w=58.5 l=0.5 nf=9 ad=9.425 as=9.425 pd=67.9 ps=67.9 $ equal to mn3
 xmp3 vpb vpb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=28 l=0.7 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ 0.45 V overdrive, so mc3 keeps its headroom from 2.6 V at ss_cold; l = 0.7 keeps it out of the l = 0.5 bins, whose pclm is negative
@@ -48,20 +48,24 @@ xmr vg vg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=2.175 as=4.35 
 * boost cell
 * mp5 and mb are 15 copies of mp4 and mr, so the cell pulls vg to the replica's own value and cannot overshoot it
 * mb takes its gate through mng, because vbst falling under a gate still tied to vg would pull charge out of the decap
+* mnq closes only with hold, so mb sinks nothing from vg before mp5 sources
 xmp5 vbst gb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=420 l=0.7 nf=60 ad=60.9 as=62.93 pd=437.4 ps=451.98 $ 15 times mp4, 3 mA
 xmb vbst gmb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=225 l=0.5 nf=30 ad=32.625 as=34.8 pd=233.7 ps=249.3 $ 15 times mr
 xmnl vg link vbst vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ keeps mp5 saturated at 3 mA and 3.0 V
-xmng gmb link vg vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.3 ns into the gate of mb
+xmng gmb link gmq vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ with mnq, about 0.6 ns into the gate of mb
+xmnq gmq hold vg vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ equal to mng
 xmnh gmb holdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only clears gmb
 xmpt gb holdb vpb vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 ns into the gate of mp5
 xmnt gb hold vpb vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 ns into the gate of mp5
 * mpu is long and lets mp5 down over about 20 ns, because a 3 mA step in 1 ns rings the supply lead
 xmpu gb hold vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnd vbst holdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only clears vbst
+xmnd vbst linkb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only clears vbst, and is off while the link is closed
 
 * boost timer
+* mtr empties ct1 in about 3 ns of sleep, where msg takes about 50 ns to empty the decap, so every wake after a longer sleep gets the whole boost
 xrt1 sxb t1 vss sky130_fd_pr__res_high_po w=0.69 l=180.5 $ with ct1 opens the link about 50 ns after start-up
 xct1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xmtr t1 enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.8 pF in about 3 ns
 
 xmap1 ap enb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor gate
 xmap2 a t1 ap vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor gate
@@ -107,6 +111,7 @@ cw_vpb vpb vss 10f
 cw_gb gb vss 20f
 cw_vbst vbst vss 10f
 cw_gmb gmb vss 10f
+cw_gmq gmq vss 2f
 cw_link link vss 5f
 cw_hold hold vss 5f
 cw_holdb holdb vss 5f
