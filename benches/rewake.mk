@@ -23,4 +23,5 @@ rewake-sweep: rtl layout
 	    --at sleep=$(REWAKE_SLEEP_$(corner)) -j $(REWAKE_JOBS_$(corner)) --out $(REWAKE_OUT)/$(corner) \
 	    > $(REWAKE_OUT)/$(corner).log 2>&1; echo $$? > $(REWAKE_OUT)/$(corner).status; } & ) wait
 	grep -h "^rewake" $(REWAKE_OUT)/*.log | tee $(REWAKE_OUT)/summary.txt
+	$(PYTHON) doc/rewake_table.py $(REWAKE_OUT) "make rewake-sweep on commit $$(git describe --always --dirty)"
 	! grep -L -x 0 $(REWAKE_OUT)/*.status | grep .

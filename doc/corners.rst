@@ -154,6 +154,15 @@ Device stress
 
 The largest gate voltage (4.82 V, outer varactor of branch 2 at code 0 into 150 ohm) stays under 5.5 V, the largest drain-source voltage (4.18 V, at 270 degrees with the 50 ohm code) under 10.5 V, and the centre node of branch 2 dips to -0.12 V, short of junction conduction. Into 150 ohm at ff_hot rfout swings about 4.7 V peak, more than the 3.4 V of the branch testbench's row centre_node_low, so the stress row stress_junction is the one that holds the junctions off at the detuned loads. The worst cases are rows of signoff/pa.toml at ff_hot (stress_vgs, stress_oxide and stress_junction at 0 degrees with the code (31, 0), stress_vds at 270 degrees with (1, 0)).
 
+Wake after a sleep
+------------------
+
+A host may raise en again at any time after bias_en has fallen. ``make rewake-sweep`` runs the rewake bench (benches/rewake.sp) over a set of sleep lengths at each corner: the macro wakes from sleep with the sequencer RTL acting, stays awake for 240 ns, so that the vg boost has long ended, and en falls 1 ns before a clock edge. bias_en falls on the seventh clock edge after that, and en rises again once bias_en has been low for the set length, with the clock running throughout. The second wake is timed from that rise of en as the wakeup row times the first. At ss_cold the lengths run from 50 to 100 ns in 2 ns steps, each 0.2 ns past a clock edge, where en just misses the edge and the sequencer is slowest. Every corner also takes sleeps of 1 to 3 ns, which leave the bias core only partly down, and a few longer ones. Each corner keeps its folder and log under build/rewake.
+
+.. include:: rewake_table.rst
+
+The second wake takes 119.3 to 134.4 ns against 200 ns. It follows the phase of en against the clock rather than the length of the sleep: it falls by about 2 ns for every 2 ns that en rises later in the clock cycle, and is slowest where en just misses a clock edge. Sleeps of 1 to 3.1 ns, which leave the bias core only partly down, give 124.2 to 132.4 ns. The slowest length at each corner is a row of the sign-off (rewake_CORNER): 50.2 ns at tt, ss_hot and ff_hot and 90.2 ns at ss_cold, taking the length nearest 64 ns where several tie.
+
 Model check
 -----------
 

@@ -142,6 +142,8 @@ en raises bias_en and clk_req at once through gates, so the bias generator start
      - 117.2 (ss_cold, one run outside CI)
      -
 
+A wake may follow a sleep of any length. The bias block resets its boost timer within about 3 ns of bias_en falling, so every longer sleep is followed by the whole vg boost, and a shorter one leaves the bias core only partly down. The clock-running column of the last row comes from the rows rewake_CORNER, in which the macro has been awake for 240 ns and bias_en low for the length that ``make rewake-sweep`` found slowest at that corner (50.2 ns at tt, ss_hot and ff_hot, 90.2 ns at ss_cold). Over every length of that sweep the second wake takes 119.3 to 134.4 ns (Corners and crossings, Wake after a sleep).
+
 The drive is present throughout. The 5 dBm drive reaches the gate through the disabled driver, so once the bias is up the stage delivers output before RUN. In the CI run at tt the output reads 9.8 dBm 55 ns after en (BIAS) and 8.9 dBm 95 ns after en (TUNE), against 19.7 dBm once awake (``make plots``, which reads the wakeup run of that sign-off).
 
 Tuner codes

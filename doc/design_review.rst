@@ -259,3 +259,8 @@ The built macro was read as a whole, with the extracted core's drain impedance t
      - en high 131.3 to 141.0 ns and again from 151.3 ns, clock running: dac_en follows the last rise of bias_en by 30.7 ns.
      - None. The datasheet states the condition.
      - The same sequence on the RTL in Icarus, outside CI.
+   * - 49
+     - high
+     - bias_en low for 64 ns at ss_cold: the boost timer was not reset, and the second wake took 218 ns.
+     - ct1 is emptied in sleep in about 3 ns, and mb sinks only with hold.
+     - Rows rewake_CORNER. make rewake-sweep.

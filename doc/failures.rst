@@ -126,3 +126,9 @@ Tables relabelled instead of regenerated
 
 The datasheet's tables were generated from the CI run of commit c80cc7d, and a later change rewrote their first line to name the CI run of commit 3a646fd without generating them again. The plots had been drawn before that run existed, and ``make plots`` passed the run's name to doc/tables.py only. A relabelled table states figures of one run under the name of another. doc/plots.py now writes the run's name into each PNG's metadata, ``make plots`` passes RUN to both generators, the datasheet's captions name the same run, and no document says that a figure is unchanged between runs unless their records were compared.
 
+Boost not re-armed after a short sleep
+--------------------------------------
+
+A wake that followed a sleep of a few tens of nanoseconds got no vg boost. In sleep xmsg empties the 30 pF vg decap in about 50 ns, but the boost timer was reset only as ct1 discharged through rt1, which took about 67 ns, so for about 70 ns of sleep t1 stayed above the threshold of the NOR that raises link. A wake in that window got no boost, or a link pulse of a few ns during which mb, its gate already on vg, drew current from the decap before hold had turned mp5 on. The 210 uA replica then recharged the decap alone. The wakeup bench wakes only from the sleeping operating point, where the timer is reset, so no bench had slept for less than the timer's reset time. On the rewake bench at ss_cold the second wake took 218.4 ns with bias_en low for 64 ns and 214.8 ns with 66 ns, and 172.1 ns with 68 ns (runs of 480 ns after en). With the bench's own run of 280 ns the output was still rising at its end with 62, 64, 66 and 70 ns (0.13 to 0.90 dB between the last two 8-period windows 100 ns apart), so no wake time was given.
+
+xmtr now empties ct1 from enb in about 3 ns. A scratch deck of the bias block with its vg load showed that this alone was not enough: at ss_cold, sleeps of 2.55 and 2.6 ns left t1 just under the threshold, the link pulsed for 7 and 13 ns without hold, vg fell from 1.09 to 0.93 V and took 121 to 128 ns to come within 1%. xmnq therefore puts hold in series with mng, so mb sinks nothing from vg before mp5 sources, and xmnd is held off by linkb while the link is closed. In the same deck every sleep of 3.3 ns or more then brings vg within 1% in 15 to 36 ns at the four corners, as a long sleep does. A sleep of about 1 to 3 ns leaves the bias core itself only partly down, and vg then takes up to 131 ns to come within 1% (ss_cold, 1.5 ns). Over the lengths of ``make rewake-sweep`` the second wake on the macro takes 119.3 to 134.4 ns at the four corners, and 124.2 to 132.4 ns after 1 to 3.1 ns of sleep (Corners and crossings, Wake after a sleep).

@@ -26,6 +26,7 @@ SOURCES = {
     "rf": "extracted core",
     "wakeup": "extracted core",
     "wakeup_codes": "extracted core",
+    "rewake": "extracted core",
     "sleep": "extracted core",
     "stress": "extracted core",
     "branch": "extracted core",

@@ -117,7 +117,7 @@ The project is judged by `signoff`, a tool the project needs and does not contai
 
 There are two configurations. signoff/pa_core.toml (kind analog) holds the drawn core to DRC in KLayout and Magic, to LVS against spice/pa_core.spice and to its own row (core_drain_power, the core driven from the 50 ohm source through the input match, driver and interstage and loaded by the filter and tuner at the 50 ohm code), and plants a layout fault (a via missing under one row of drain straps) that LVS must catch. signoff/pa.toml (kind models) holds every row of the specification and the project's own rows, simulating the extracted core in every bench. Its planted faults are a circuit fault in the bias block (a boost device left at its old length), caught by the vg settling row; a circuit fault that moves the model (the coupling MIM between driver and gate entered at a tenth of its side), caught by the model's 50 ohm row at tt; and a logic fault (drv_en decoded one state early), caught by the logic bench.
 
-Among the project's own rows, drain_z2 and drain_z3 hold the 2nd-harmonic short and the 3rd-harmonic open at the intrinsic drain. Their bench (benches/drain_z.sp) drives an AC current into the drain of the whole macro, awake and quiescent at the 50 ohm code, and prints the impedance at f, 2f and 3f of 2.44 GHz and of both band edges.
+Among the project's own rows, rewake_tt, rewake_ss_cold, rewake_ss_hot and rewake_ff_hot time a second wake (benches/rewake.sp): the macro stays awake for 240 ns, bias_en is then low for the length that ``make rewake-sweep`` found slowest at that corner, and en rises again with the clock running. drain_z2 and drain_z3 hold the 2nd-harmonic short and the 3rd-harmonic open at the intrinsic drain. Their bench (benches/drain_z.sp) drives an AC current into the drain of the whole macro, awake and quiescent at the 50 ohm code, and prints the impedance at f, 2f and 3f of 2.44 GHz and of both band edges.
 
 Besides the ngspice decks, signoff/pa.toml runs five command benches:
 
@@ -150,6 +150,7 @@ Longer runs outside CI, each recorded in the document named:
 | make loadpull | the chain at n1 over 57 impedances at tt, ss_hot and ff_hot | model/results, doc/tuner.rst |
 | make drain-check | the model at tt, ss_hot and ff_hot, its fitted drain model against the recorded load-pull grids | model/results/drain_check_CORNER.csv, doc/datasheet.rst |
 | make stress | the macro at ff_hot into the eight loads of \|G\| = 0.5, each with its best code and with the 50 ohm code | doc/corners.rst |
+| make rewake-sweep | the rewake bench over sleep lengths at every corner, 50 to 100 ns in 2 ns steps at ss_cold | doc/corners.rst, doc/rewake_table.rst |
 | make crossings | each block's shortest bench at the crossings of process, supply, temperature and passives | doc/corners.rst |
 | make layout doc/layout_pa_core.png | the layout, its extraction and its picture | |
 | make plots | the datasheet's plots and tables from the last whole sign-off run (needs doc/requirements.txt) | doc/datasheet.rst |
@@ -161,6 +162,7 @@ CPU time of single runs on this machine (ngspice on one thread), timed with `tim
 | Bench | Runs in the sign-off | CPU time per run |
 |---|---|---|
 | wakeup, wakeup_codes | 4 and 1 | 4.5 to 5.3 min alone at each corner with the 290 ns run (signoff sim, one run at a time); 14.7 min (ss_cold) and 11.5 to 14 min (wakeup_codes at ss_hot) in earlier CI runs with every core busy |
+| rewake | 4 | 17.3 CPU-min (ss_cold, 68 ns of sleep, with few other runs beside it); 18 to 54 min each in make rewake-sweep, which ran up to twelve runs on 8 cores |
 | sleep | 4 | 5.8 min (ff_hot) |
 | rf, stress | 12 and 2 | 3.7 min (rf at ss_hot, 90 ns, timed before the core was drawn; the runs now stop at 52 ns) |
 | model | 4 and 5 mismatch samples | 2.1 min alone at tt, 2.3 to 3.7 min in the CI run |
