@@ -3,7 +3,7 @@ Tunable class-F power amplifier macro
 
 The macro is a 2.4 GHz class-F power amplifier for SKY130, built from g5v0d10v5 devices, kit resistors and MIM capacitors. It delivers 16 dBm or more from 2.400 to 2.4835 GHz into 50 ohm with 5 dBm of drive, from a supply of 3.0 to 3.6 V and over -40 to 105 C. A harmonic filter at the drain holds a 2nd-harmonic short and a 3rd-harmonic open. Behind it a CLC pi tuner, whose two shunt branches are MIM capacitors in series with anti-series MOS varactor pairs, re-matches the fundamental when the antenna drifts. Two 5-bit DACs with buffers set the varactor controls. A wake-up sequencer in the host's logic domain steps the bias, the DACs and the driver out of power-down, and the macro sleeps between bursts.
 
-Figures below come from the sign-off run of .ci/run on a clean clone of commit f9531d0 (the CI run) unless a table names another run. Each figure says whether it comes from the model, from a block's schematic or from the extracted core (pa_core drawn and extracted, every other block its schematic).
+Figures below come from the sign-off run of .ci/run on a clean clone of commit fe0df5c (the CI run) unless a table names another run. Each figure says whether it comes from the model, from a block's schematic or from the extracted core (pa_core drawn and extracted, every other block its schematic).
 
 Block diagram
 -------------
@@ -138,13 +138,13 @@ en raises bias_en and clk_req at once through gates, so the bias generator start
      - 100 to 110
      - drv_en, ready
    * - output within 0.5 dB of its final value
-     - 138.5 to 145.5 over the corners (146.3 at the end codes, ss_hot)
-     - 117.2 (ss_cold, one run outside CI)
+     - 138.5 to 145.9 over the corners (146.3 at the end codes, ss_hot)
+     - 127.0 to 134.4 over the corners, after a sleep
      -
 
 A wake may follow a sleep of any length. The bias block resets its boost timer within about 3 ns of bias_en falling, so every longer sleep is followed by the whole vg boost, and a shorter one leaves the bias core only partly down. The clock-running column of the last row comes from the rows rewake_CORNER, in which the macro has been awake for 240 ns and bias_en low for the length that ``make rewake-sweep`` found slowest at that corner (50.2 ns at tt, ss_hot and ff_hot, 90.2 ns at ss_cold). Over every length of that sweep the second wake takes 119.3 to 134.4 ns (Corners and crossings, Wake after a sleep).
 
-The drive is present throughout. The 5 dBm drive reaches the gate through the disabled driver, so once the bias is up the stage delivers output before RUN. In the CI run at tt the output reads 9.8 dBm 55 ns after en (BIAS) and 8.9 dBm 95 ns after en (TUNE), against 19.7 dBm once awake (``make plots``, which reads the wakeup run of that sign-off).
+The drive is present throughout. The 5 dBm drive reaches the gate through the disabled driver, so once the bias is up the stage delivers output before RUN. In the CI run at tt the output reads 9.9 dBm 55 ns after en (BIAS) and 8.9 dBm 95 ns after en (TUNE), against 19.7 dBm once awake (``make plots``, which reads the wakeup run of that sign-off).
 
 Tuner codes
 ~~~~~~~~~~~
@@ -188,19 +188,19 @@ The model builds the macro at each corner from block simulations of that corner:
 
 .. include:: model_table.rst
 
-Against the whole macro on transistors at 50 ohm and 2.44 GHz the model without the channel term agrees within 0.33 dB at every corner (row agreement, 0.31, 0.24, 0.21 and 0.33 dB at tt, ss_cold, ss_hot and ff_hot). The channel term itself takes 1.68 dB off the 50 ohm figure at tt and 1.69 dB at ss_hot. Against the recorded load-pull grids of 57 points on the class-F filter the drain models of ``make drain-check`` (circuit of commit 61756d9) are within 0.18, 0.14 and 0.18 dB rms of the transistors at tt, ss_hot and ff_hot, and within 0.48 dB at every point (``python3 -m model.check``, tables drain_check_CORNER.csv in model/results). The supply power of the chain is modelled within 5 to 9 mW rms.
+Against the whole macro on transistors at 50 ohm and 2.44 GHz the model without the channel term agrees within 0.33 dB at every corner (row agreement, 0.31, 0.24, 0.21 and 0.33 dB at tt, ss_cold, ss_hot and ff_hot). The channel term itself takes 1.68 dB off the 50 ohm figure at tt and at ss_hot. Against the recorded load-pull grids of 57 points on the class-F filter the drain models of ``make drain-check`` (circuit of commit 61756d9) are within 0.18, 0.14 and 0.18 dB rms of the transistors at tt, ss_hot and ff_hot, and within 0.48 dB at every point (``python3 -m model.check``, tables drain_check_CORNER.csv in model/results). The supply power of the chain is modelled within 5 to 9 mW rms.
 
 Into 150 ohm at tt the model picks the code (31, 30), with which the whole macro on transistors delivers 19.06 dBm at 24.5 % PAE (stretch row pae_150). The model itself predicts 19.23 dBm and 27.2 %.
 
 Sleep current
 -------------
 
-The sleep current of both supplies is read after 50 ns asleep over two 49-period windows, with the drive on and with it off. The larger reading is 1.87 uA at ff_hot, against 10 uA. With the drive off it is 0.35 uA at ff_hot. The drive-on reading still moves between windows by more than 0.05 uA, which signoff/pending records.
+The sleep current of both supplies is read after 50 ns asleep over two 49-period windows, with the drive on and with it off. The larger reading is 1.86 uA at ff_hot, against 10 uA. With the drive off it is 0.35 uA at ff_hot. The drive-on reading still moves between windows by more than 0.05 uA, which signoff/pending records.
 
 Device stress
 -------------
 
-Over the eight loads of \|G\| = 0.5 at ff_hot, each with its best code and with the 50 ohm code, ``make stress`` found the worst cases on the first-cut filter (Corners and crossings, Device stress), and those cases are rows of the sign-off. On the class-F filter the rows give 4.86 V of gate-source and oxide voltage against 5.5 V, 4.79 V of drain-source voltage against 10.5 V, and -0.17 V at the lowest n+ node against -0.3 V. The sweep over the eight loads was not repeated on the class-F filter.
+Over the eight loads of \|G\| = 0.5 at ff_hot, each with its best code and with the 50 ohm code, ``make stress`` found the worst cases on the first-cut filter (Corners and crossings, Device stress), and those cases are rows of the sign-off. On the class-F filter the rows give 4.86 V of gate-source and oxide voltage against 5.5 V, 4.78 V of drain-source voltage against 10.5 V, and -0.17 V at the lowest n+ node against -0.3 V. The sweep over the eight loads was not repeated on the class-F filter.
 
 Mismatch
 --------
@@ -220,13 +220,13 @@ Mismatch runs five fixed-seed samples at tt.
      - -23.39 dBc at worst (branch 1), -23.34 dBc (branch 2)
      - at most -20 dBc
    * - bias_quiescent_mismatch
-     - 19.6 to 26.7 mA
+     - 19.5 to 26.6 mA
      - 16.4 to 30.4 mA
    * - shifter_mismatch
      - within 4 uV of 0 V
      - within 0.3 V
    * - buffer_span_mismatch, buffer_pm_mismatch
-     - sample 1 gives no value (a centre node still drifts); the other four span 16 to 42 mV; phase margin 25 deg in sample 1 (unmet, pending)
+     - span 7.5 to 40.6 mV; phase margin 27.2 deg in sample 1 (unmet, pending), where a slew boost conducts near balance at codes 30 and 31. The span row passes in this draw only: the previous netlist, whose bias block had two devices fewer, drew sample 1 into a centre node that never settled (signoff/pending)
      - 58 mV, 60 deg
 
 Power path
@@ -251,23 +251,23 @@ Plots
 
 .. figure:: pout_band.png
 
-   Output power into 50 ohm against frequency at each corner, extracted core. CI run of commit f9531d0.
+   Output power into 50 ohm against frequency at each corner, extracted core. CI run of commit fe0df5c.
 
 .. figure:: tuned_load.png
 
-   Delivered power over the circle \|G\| = 0.5, untuned (50 ohm code) and with the best code, model with the channel term. The dashed lines are the 50 ohm figures. CI run of commit f9531d0.
+   Delivered power over the circle \|G\| = 0.5, untuned (50 ohm code) and with the best code, model with the channel term. The dashed lines are the 50 ohm figures. CI run of commit fe0df5c.
 
 .. figure:: wakeup_tt.png
 
-   Output power during wake-up at tt, extracted core. CI run of commit f9531d0.
+   Output power during wake-up at tt, extracted core. CI run of commit fe0df5c.
 
 .. figure:: rf_tt.png
 
-   Drain, cascode source and output voltage over two periods at 2.44 GHz, tt, extracted core. The flattened drain wave carries its 3rd harmonic at -11.6 dBc. CI run of commit f9531d0.
+   Drain, cascode source and output voltage over two periods at 2.44 GHz, tt, extracted core. The flattened drain wave carries its 3rd harmonic at -11.6 dBc. CI run of commit fe0df5c.
 
 .. figure:: branch_tt.png
 
-   Effective capacitance and Q of both branches against control at their 50 ohm swing, tt, extracted core. CI run of commit f9531d0.
+   Effective capacitance and Q of both branches against control at their 50 ohm swing, tt, extracted core. CI run of commit fe0df5c.
 
 .. figure:: layout_pa_core.png
 

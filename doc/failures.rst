@@ -56,7 +56,7 @@ The first DAC held its output low through a clamp in sleep. With the buffers pul
 Boost cell out of step with the replica
 ---------------------------------------
 
-When xmp3 and xmp4 of the bias block were moved to l = 0.7 um, out of the l = 0.5 um model bins whose Pclm is negative, the boost device xmp5 was left at the old length. It was then no longer 15 copies of xmp4, so the boost cell pulled vg to a value other than the replica's, and the replica had to walk vg back on its 30 pF decap. vg took 93 ns to settle at tt and 121 ns at ss_hot against 40 ns, and the bias start-up took 99 ns at ss_cold (run ``signoff sim signoff/pa.toml startup`` at each corner). xmp5 now has the length and finger width of xmp4, and vg settles in 17 to 35 ns at the four corners.
+When xmp3 and xmp4 of the bias block were moved to l = 0.7 um, out of the l = 0.5 um model bins whose Pclm is negative, the boost device xmp5 was left at the old length. It was then no longer 15 copies of xmp4, so the boost cell pulled vg to a value other than the replica's, and the replica had to walk vg back on its 30 pF decap. vg took 93 ns to settle at tt and 121 ns at ss_hot against 40 ns, and the bias start-up took 99 ns at ss_cold (run ``signoff sim signoff/pa.toml startup`` at each corner). xmp5 now has the length and finger width of xmp4, and vg settles in 17 to 36 ns at the four corners (17.5 to 36.1 ns in the CI run of commit fe0df5c).
 
 Multi-finger devices against their fingers
 ------------------------------------------

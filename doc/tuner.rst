@@ -183,15 +183,15 @@ Attempt 1 kept the gate area at l = 1 um (twice the fingers), which cuts the cha
 Transistor check
 ----------------
 
-The rf testbench ran at code (1, 0) and L0 = 2.5 nH on the extracted core and the class-F filter, at 2.4, 2.44 and 2.4835 GHz, in the CI run of commit f9531d0. The kit's model has no channel resistance, so these figures stand beside the estimate without the channel term.
+The rf testbench ran at code (1, 0) and L0 = 2.5 nH on the extracted core and the class-F filter, at 2.4, 2.44 and 2.4835 GHz, in the CI run of commit fe0df5c. The kit's model has no channel resistance, so these figures stand beside the estimate without the channel term.
 
-.. table:: rf testbench at the 50 ohm code, CI run of commit f9531d0
+.. table:: rf testbench at the 50 ohm code, CI run of commit fe0df5c
 
    =======  ===============  ========  ===============  ===============
    Corner   Pout (dBm)       PAE (%)   H2 (dBc)         H3 (dBc)
    =======  ===============  ========  ===============  ===============
    tt       19.55 to 19.77   31.0      -41.5 to -39.6   -53.2 to -53.1
-   ss_cold  19.07 to 19.28   33.5      -55.3 to -49.8   -37.9 to -36.5
+   ss_cold  19.06 to 19.28   33.5      -55.0 to -49.8   -37.9 to -36.5
    ss_hot   17.08 to 17.18   24.6      -46.4 to -45.4   -60.5 to -58.7
    ff_hot   19.71 to 19.98   27.3      -38.5 to -36.4   -57.9 to -55.3
    =======  ===============  ========  ===============  ===============
@@ -203,7 +203,7 @@ The model at every corner
 
 The sign-off judges the tuner on the model (model/), which rebuilds every table above from block simulations at the run's corner: seven load-pull points of the chain with a fitted drain model in place of the grid, the branches over 15 controls and 4 RF amplitudes with their amplitudes solved at each load, the DAC outputs at all 32 codes, and the channel term. The row tuned_load takes the distance of the best power from the 50 ohm figure on either side.
 
-.. table:: The model in the CI run of commit f9531d0, code (1, 0)
+.. table:: The model in the CI run of commit fe0df5c, code (1, 0)
 
    =======  =============  =================  ===================  =====================
    Corner   Distance (dB)  Worst angle (deg)  50 ohm figure (dBm)  Without channel (dBm)
@@ -216,7 +216,7 @@ The sign-off judges the tuner on the model (model/), which rebuilds every table 
 
 The last column is the model of the agree bench, which leaves the channel term out, and it lies within 0.21 to 0.33 dB of the whole macro on transistors (row agreement). With the first-cut filter the distances were 0.82, 1.83, 1.07 and 0.90 dB (CI run of commit 3a646fd). The channel term costs the 50 ohm code about 1.7 dB, because code (1, 0) holds both branches in inversion, where the channel resistance is largest, while the detuned loads pick depletion-side codes.
 
-The choice of the 50 ohm code decides the figure. ``python3 -m model.codes`` reads the same run's tables of every code at every load (model_surface.csv of each model run) and gives the distance of every possible 50 ohm code. On the class-F filter the best code at 50 ohm ((23, 31) at tt, 1.65 dB above (1, 0)) leaves the detuned loads up to 2.16 dB short at tt, but the single code (2, 15) brings every corner within 0.84 dB (0.84, 0.84, 0.79 and 0.81 dB at tt, ss_cold, ss_hot and ff_hot), where the first-cut filter left 1.07 dB at best. That code lies outside the harmonic rule of this cut, whose choice among the codes also depends on the output harmonics on transistors, so the code stays (1, 0) and the row stands in signoff/pending.
+The choice of the 50 ohm code decides the figure. ``python3 -m model.codes`` reads the same run's tables of every code at every load (model_surface.csv of each model run) and gives the distance of every possible 50 ohm code. On the class-F filter the best code at 50 ohm ((23, 30) at tt, 1.65 dB above (1, 0)) leaves the detuned loads up to 2.16 dB short at tt, but the single code (2, 15) brings every corner within 0.84 dB (0.84, 0.84, 0.79 and 0.81 dB at tt, ss_cold, ss_hot and ff_hot), where the first-cut filter left 1.07 dB at best. That code lies outside the harmonic rule of this cut, whose choice among the codes also depends on the output harmonics on transistors, so the code stays (1, 0) and the row stands in signoff/pending.
 
 Limits of this cut
 ------------------

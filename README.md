@@ -14,19 +14,20 @@ This is a hard macro that delivers 16 dBm at 2.400 to 2.4835 GHz into an antenna
 
 ## Results
 
-Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless the row says otherwise. They come from the run `signoff run signoff/pa.toml` inside `.ci/run` on a clean clone of commit f9531d0 (the CI run), in which pa_core is its merged extraction and every other block its schematic, and the core's own row from `signoff run signoff/pa_core.toml` in the same run. Rows still open are listed in signoff/pending, which CI prints. doc/datasheet.rst gives every row of the sign-off with its worst figure.
+Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless the row says otherwise. They come from the run `signoff run signoff/pa.toml` inside `.ci/run` on a clean clone of commit fe0df5c (the CI run), in which pa_core is its merged extraction and every other block its schematic, and the core's own row from `signoff run signoff/pa_core.toml` in the same run. Rows still open are listed in signoff/pending, which CI prints. doc/datasheet.rst gives every row of the sign-off with its worst figure.
 
 | Figure | Specification | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | Output power after wake-up (dBm) | at least 16 | extracted core | 19.67 | 19.18 | 17.15 | 19.87 |
-| Output power, 2.400 to 2.4835 GHz (dBm) | at least 16 | extracted core | 19.55 | 19.07 | 17.08 | 19.71 |
+| Output power, 2.400 to 2.4835 GHz (dBm) | at least 16 | extracted core | 19.55 | 19.06 | 17.08 | 19.71 |
 | PAE (%) | at least 15 | extracted core | 31.0 | 33.5 | 24.6 | 27.3 |
 | 2nd harmonic, worst over the band (dBc) | at most -25 | extracted core | -39.6 | -49.8 | -45.4 | -36.4 |
 | 3rd harmonic, worst over the band (dBc) | at most -25 | extracted core | -53.1 | -36.5 | -58.7 | -55.3 |
 | Supply power, both supplies (mW) | at most 300 at tt | extracted core | 288.7 | 237.5 | 197.7 | 343.2 |
-| Wake-up time (ns) | at most 200 | extracted core | 139.3 | 140.6 | 145.5 | 138.5 |
+| Wake-up time (ns) | at most 200 | extracted core | 139.3 | 140.6 | 145.9 | 138.5 |
 | Wake-up time at the end codes (ns) | at most 200 | extracted core | | | 146.3 | |
-| Sleep current, both supplies (uA) | at most 10 at ff_hot | extracted core | 0.20 | 0.38 | 0.39 | 1.87 |
+| Wake-up time after a sleep, clock running (ns) | at most 200 (own row) | extracted core | 128.3 | 129.5 | 134.4 | 127.0 |
+| Sleep current, both supplies (uA) | at most 10 at ff_hot | extracted core | 0.18 | 0.39 | 0.39 | 1.86 |
 | Tuned-load distance, \|G\| = 0.5 (dB) | at most 1 | model | 0.91 | 1.39 | 1.06 | 0.66 |
 | Tuned-load distance, 5 mismatch samples (dB) | at most 1 | model | 0.87 to 0.94 | | | |
 | 50 ohm output with the channel term (dBm) | at least 16 at tt (own row) | model | 18.31 | 17.31 | 15.67 | 18.86 |
@@ -34,7 +35,7 @@ Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless 
 | Small-signal gain, compression at 5 dBm (dB) | | model | 20.8, 7.8 | 20.6, 8.6 | 17.7, 7.2 | 20.8, 7.2 |
 | PAE into 150 ohm with the model's code (31, 30) (%) | at least 15 at tt (stretch) | extracted core | 24.5 | | | |
 | Gate-oxide and gate-source voltage, stress row case (V) | at most 5.5 | extracted core | | | | 4.86 |
-| Drain-source voltage, stress row case (V) | at most 10.5 | extracted core | | | | 4.79 |
+| Drain-source voltage, stress row case (V) | at most 10.5 | extracted core | | | | 4.78 |
 | Lowest n+ node, stress row case (V) | at least -0.3 | extracted core | | | | -0.17 |
 | Drain impedance at 2f0 over Re Z(f0) | at most 0.1 (own row) | extracted core | 0.066 | 0.186 | 0.184 | 0.169 |
 | Drain impedance at 3f0 over Re Z(f0) | at least 5 (own row) | extracted core | 10.4 | 7.07 | 6.10 | 7.95 |
@@ -44,9 +45,9 @@ Figures at 2.44 GHz, 5 dBm drive and 50 ohm with the 50 ohm code (1, 0), unless 
 | Gate swing, peak to peak (V) | | extracted core | 3.01 | 2.83 | 2.58 | 3.08 |
 | Driver input DC level (V) | | extracted core | 1.56 | 1.43 | 1.42 | 1.69 |
 | DAC buffer phase margin, worst (deg) | at least 60 | schematic | 72.2 | 71.5 | 72.3 | 72.3 |
-| Control settling to 2 LSB (ns) | budget 50 | schematic, extracted branches | 31.8 | 45.6 | 40.3 | 32.1 |
-| Bias start-up (ns) | at most 100 | schematic | 22.5 | 35.6 | 30.4 | 16.3 |
-| vg settled on its decap (ns) | budget 40 | schematic | 23.7 | 35.7 | 33.2 | 17.5 |
+| Control settling to 2 LSB (ns) | budget 50 | schematic, extracted branches | 31.9 | 45.6 | 40.3 | 32.1 |
+| Bias start-up (ns) | at most 100 | schematic | 22.8 | 36.0 | 30.3 | 16.4 |
+| vg settled on its decap (ns) | budget 40 | schematic | 23.9 | 36.1 | 32.9 | 17.5 |
 | Core drain power, core alone (dBm) | at least 17.3 (own row) | Magic extraction (signoff/pa_core.toml) | 21.50 | 21.04 | 19.08 | 21.68 |
 
 | Sequencer figure | Specification | Source | Value |
@@ -161,15 +162,15 @@ CPU time of single runs on this machine (ngspice on one thread), timed with `tim
 
 | Bench | Runs in the sign-off | CPU time per run |
 |---|---|---|
-| wakeup, wakeup_codes | 4 and 1 | 4.5 to 5.3 min alone at each corner with the 290 ns run (signoff sim, one run at a time); 14.7 min (ss_cold) and 11.5 to 14 min (wakeup_codes at ss_hot) in earlier CI runs with every core busy |
-| rewake | 4 | 17.3 CPU-min (ss_cold, 68 ns of sleep, with few other runs beside it); 18 to 54 min each in make rewake-sweep, which ran up to twelve runs on 8 cores |
+| wakeup, wakeup_codes | 4 and 1 | 4.5 to 5.3 min alone at each corner with the 290 ns run (signoff sim, one run at a time); 5.8 to 7.5 min of wall time (wakeup) in the CI run; 14.7 min (ss_cold) and 11.5 to 14 min (wakeup_codes at ss_hot) in earlier CI runs with every core busy |
+| rewake | 4 | 10.8 to 13.6 min of wall time in the CI run; 17.3 CPU-min (ss_cold, 68 ns of sleep, with few other runs beside it); 18 to 54 min each in make rewake-sweep, which ran up to twelve runs on 8 cores |
 | sleep | 4 | 5.8 min (ff_hot) |
 | rf, stress | 12 and 2 | 3.7 min (rf at ss_hot, 90 ns, timed before the core was drawn; the runs now stop at 52 ns) |
-| model | 4 and 5 mismatch samples | 2.1 min alone at tt, 2.3 to 3.7 min in the CI run |
-| agree, load150 | 4 and 1 | 4.4 to 6.3 min in the CI run (the model and one rf run) |
+| model | 4 and 5 mismatch samples | 2.1 min alone at tt, 1.0 to 1.5 min in the CI run |
+| agree, load150 | 4 and 1 | 1.8 to 2.3 min in the CI run (the model and one rf run) |
 | logic, flow | 1 and 1 | 0.5 min, 1.6 min |
 | drain_z | 4 | 10 s (tt, the whole macro's operating point and three AC sweeps) |
 | core (signoff/pa_core.toml) | 4 | 35 s (tt, Magic's one device a finger) |
 | chain deck of the extracted core (scratch) | | 5 s merged, 94 s one device a finger |
 
-`.ci/run` on a clean clone of commit f9531d0 with an empty HOME, PYTHON_EXE unset and a copy of the shared folder beside it took 12.8 minutes on 8 cores (`make check` 758 s), within the 30-minute aim, while no other work ran on the machine. Earlier CI runs of commits 3a646fd, 90ca79f and c80cc7d took 32.9 to 35.8 minutes with the wake-up runs at 15 to 19 minutes each, and the CPU time of each run was not recorded in the CI run of f9531d0, so the two are not compared run for run here. The longest runs of the sign-off are still the wake-up runs (doc/failures.rst, Sign-off run time).
+`.ci/run` on a clean clone of commit fe0df5c with an empty HOME, PYTHON_EXE unset and a copy of the shared folder beside it took 23.4 minutes on 8 cores (`make check` 1393 s), within the 30-minute aim, while no other simulation ran on the machine. The CI run of commit f9531d0, before the rewake rows, took 12.8 minutes. The longest runs of the sign-off are now the four rewake runs. signoff starts them after the runs of the locked rows, 7.6 to 8.6 minutes into the sign-off, so they end it 19.4 to 21.8 minutes in (doc/failures.rst, Sign-off run time).
