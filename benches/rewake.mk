@@ -1,7 +1,8 @@
 # second wake after a set sleep, swept outside ci; each corner keeps its own folder and log under build/rewake
 # ss_cold takes 50 to 100 ns in 2 ns steps, each 0.2 ns past a clock edge, and every corner also takes the
 # short sleeps in which the bias core is only partly down (about 1 to 3 ns)
-# the corners run side by side on 7 cores, ss_cold with the most lengths on 4 of them
+# the corners run side by side, ss_cold with the most lengths on 4 jobs; signoff sim ran two runs at a time even
+# with -j 1, so the sweep ran up to ten runs at once on 8 cores
 REWAKE_OUT := build/rewake
 REWAKE_CORNERS := tt ss_cold ss_hot ff_hot
 REWAKE_LONG := $(shell seq -s n, 50.2 2 100.2)n

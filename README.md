@@ -163,7 +163,7 @@ CPU time of single runs on this machine (ngspice on one thread), timed with `tim
 | Bench | Runs in the sign-off | CPU time per run |
 |---|---|---|
 | wakeup, wakeup_codes | 4 and 1 | 4.5 to 5.3 min alone at each corner with the 290 ns run (signoff sim, one run at a time); 5.8 to 7.5 min of wall time (wakeup) in the CI run; 14.7 min (ss_cold) and 11.5 to 14 min (wakeup_codes at ss_hot) in earlier CI runs with every core busy |
-| rewake | 4 | 10.8 to 13.6 min of wall time in the CI run; 17.3 CPU-min (ss_cold, 68 ns of sleep, with few other runs beside it); 18 to 54 min each in make rewake-sweep, which ran up to twelve runs on 8 cores |
+| rewake | 4 | 10.8 to 13.6 min of wall time in the CI run; 17.3 CPU-min (ss_cold, 68 ns of sleep, with few other runs beside it); 18 to 54 min each in make rewake-sweep, with up to twelve runs sharing 8 cores (ten of the sweep and two others) |
 | sleep | 4 | 5.8 min (ff_hot) |
 | rf, stress | 12 and 2 | 3.7 min (rf at ss_hot, 90 ns, timed before the core was drawn; the runs now stop at 52 ns) |
 | model | 4 and 5 mismatch samples | 2.1 min alone at tt, 1.0 to 1.5 min in the CI run |
